@@ -4,8 +4,6 @@
 .include $ROOT/benches/fixture.spice
 
 .param vddd=1.8
-.param ith_ua=4.3
-.param itrim_ua=2
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -29,10 +27,11 @@ fshot in 0 vshot 1
 iac in 0 dc 0 ac 1
 
 .control
-save v(xdut.xloops.dp) v(xdut.xloops.dn) v(mon)
-noise v(xdut.xloops.dp, xdut.xloops.dn) iac dec 20 1k 1g
+* no save before the noise analysis, which would drop every noise vector
+noise v(xdut.xloops.dp, xdut.xloops.dn) iac dec 20 1k 1g 1
 setplot noise2
 let vnoise = onoise_total
+print all > enc_noise.txt
 setplot noise1
 tran 0.1n 400n 0 0.5n
 let dpdn = v(xdut.xloops.dp) - v(xdut.xloops.dn)
@@ -41,5 +40,7 @@ meas tran peak max dpdn from=100n to=300n
 let volts_per_electron = (peak - base) / 2 / 6241.509
 let enc_e = noise2.vnoise / volts_per_electron
 print enc_e
+echo "volts_per_electron" > enc_gain.txt
+echo "$&volts_per_electron" >> enc_gain.txt
 .endc
 .end

@@ -1,5 +1,9 @@
 * detector, test charge and bench sources shared by the benches
 
+* bench currents in uA: threshold near 1 fC at typical, trim reference
+.param ith_ua=4.3
+.param itrim_ua=2
+
 * 5 pF diode with its leakage drawn out of in
 .subckt detector in vss leak=100n
 cdet in vss 5p

@@ -4,8 +4,6 @@
 .include $ROOT/benches/fixture.spice
 
 .param vddd=1.8
-.param ith_ua=4.3
-.param itrim_ua=2
 .param vac=1
 .param iac=0
 

@@ -4,8 +4,6 @@
 .include $ROOT/benches/fixture.spice
 
 .param vddd=1.8
-.param ith_ua=4.3
-.param itrim_ua=2
 .param qtest=2
 
 vdda vdda 0 {vdd}
@@ -65,7 +63,7 @@ repeat 7
 end
 
 let thr_fc = ($low + $high) / 2
-let bracketed = ($fired_low < $level) * ($fired_high > $level)
+let bracketed = ($fired_low lt $level) * ($fired_high gt $level)
 if bracketed > 0.5
   print thr_fc
 end

@@ -4,7 +4,6 @@
 .include $ROOT/benches/fixture.spice
 
 .param vddd=1.8
-.param ith_ua=4.3
 .param qtest=1
 
 vdda vdda 0 {vdd}

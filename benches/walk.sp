@@ -4,7 +4,6 @@
 .include $ROOT/benches/fixture.spice
 
 .param vddd=1.8
-.param itrim_ua=2
 .param qtest=2
 .param ith0_ua=7
 .param ith1_ua=7

@@ -35,23 +35,23 @@ C {devices/lab_pin.sym} 780 100 0 0 {name=l10 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 820 130 0 1 {name=l11 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 820 100 0 1 {name=l12 sig_type=std_logic lab=vdda}
 T {load, 150 uA, small gate for a fast wake} 740 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=Mfilter1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=Mfilter1 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 70 0 1 {name=l13 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l14 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1120 130 0 1 {name=l15 sig_type=std_logic lab=filter1}
 C {devices/lab_pin.sym} 1120 100 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {load gate filter, 2 MOhm} 1040 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=Mfilter2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=Mfilter2 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 70 0 1 {name=l17 sig_type=std_logic lab=filter1}
 C {devices/lab_pin.sym} 1380 100 0 0 {name=l18 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1420 130 0 1 {name=l19 sig_type=std_logic lab=filter2}
 C {devices/lab_pin.sym} 1420 100 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=Mfilter3 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=Mfilter3 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 70 0 1 {name=l21 sig_type=std_logic lab=filter2}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l22 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1720 130 0 1 {name=l23 sig_type=std_logic lab=filter3}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 360 0 0 {name=Mfilter4 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 360 0 0 {name=Mfilter4 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l25 sig_type=std_logic lab=filter3}
 C {devices/lab_pin.sym} 180 360 0 0 {name=l26 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 220 390 0 1 {name=l27 sig_type=std_logic lab=load_gate}

@@ -59,10 +59,10 @@ C {devices/lab_pin.sym} 900 -330 0 1 {name=l24 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 900 -270 0 1 {name=l25 sig_type=std_logic lab=s1f}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {130k, ratio above 3 to make up the follower gain of 0.8} 950 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -100 0 0 {name=C1 W=5.9 L=5.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -100 0 0 {name=C1 W=4.0 L=4.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -130 0 1 {name=l27 sig_type=std_logic lab=s1f}
 C {devices/lab_pin.sym} 900 -70 0 1 {name=l28 sig_type=std_logic lab=s1}
-T {73 fF} 950 -120 0 0 0.2 0.2 {}
+T {about 40 fF, R3 C1 near 9.5 ns for 25 ns peaking} 950 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -200 0 0 {name=R2 W=0.35 L=149 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -230 0 1 {name=l29 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1200 -170 0 1 {name=l30 sig_type=std_logic lab=s2g}
@@ -85,10 +85,10 @@ C {sky130_fd_pr/res_high_po.sym} 1800 -300 0 0 {name=R4 W=0.35 L=549 model=res_h
 C {devices/lab_pin.sym} 1800 -330 0 1 {name=l40 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1800 -270 0 1 {name=l41 sig_type=std_logic lab=s2f}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -100 0 0 {name=C2 W=2.85 L=2.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -100 0 0 {name=C2 W=2.0 L=2.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -130 0 1 {name=l43 sig_type=std_logic lab=s2f}
 C {devices/lab_pin.sym} 1800 -70 0 1 {name=l44 sig_type=std_logic lab=out}
-T {trimmed with the drain parasitics} 1850 -120 0 0 0.2 0.2 {}
+T {R4 C2 near 9.5 ns with the drain parasitics} 1850 -120 0 0 0.2 0.2 {}
 T {hold switches} 0 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l45 sig_type=std_logic lab=s1}
