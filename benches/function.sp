@@ -31,14 +31,15 @@ xdut vdda vddd 0 in hit ibias ith itrim trim4 trim3 trim2 trim1 trim0 clk rst_n 
 chit hit 0 10f
 cready ready 0 10f
 
-* 0.3, 2, 0.3, 4, 0.3 and 10 fC from 6 us after en, peak current 0.2 uA per fC
-vq mon 0 pwl(0 0 8u 0 8.001u 0.06 8.01u 0 8.8u 0 8.801u 0.4 8.81u 0 9.6u 0 9.601u 0.06 9.61u 0
-+ 10.4u 0 10.401u 0.8 10.41u 0 11.2u 0 11.201u 0.06 11.21u 0 12u 0 12.001u 2 12.01u 0)
+* 0.3, 2, 0.3, 4, 0.3 and 10 fC every 250 ns, peak current 0.2 uA per fC
+* the charges lie between ready (due 1.5 us after en) and 2.8 us after en, inside the 3 us in which the channel must wake
+vq mon 0 pwl(0 0 3.55u 0 3.551u 0.06 3.56u 0 3.8u 0 3.801u 0.4 3.81u 0 4.05u 0 4.051u 0.06 4.06u 0
++ 4.3u 0 4.301u 0.8 4.31u 0 4.55u 0 4.551u 0.06 4.56u 0 4.8u 0 4.801u 2 4.81u 0)
 gq in 0 mon 0 1u
 
 .control
 save v(hit) v(ready) v(mon) v(en)
-tran 0.2n 12.6u 0 2n
+tran 0.2n 5.05u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(hit) v(ready) v(mon) v(en)
