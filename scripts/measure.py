@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures that the benches compute from their own records: hit errors, wake-up time, trim span and step."""
+"""Figures that the benches compute from their own records: hit errors, wake-up time, trim span and step, noise budget."""
 
 import argparse
 import math
@@ -87,14 +87,25 @@ def pulses(times, current_ua, floor=1e-3):
 
 # function
 
-def function_errors(times, hit, ready, mon, en, level, threshold_fc, window):
-    """Missed and extra hits, a hit that chatters, and a missing or late ready."""
+def function_errors(times, hit, ready, mon, en, level, threshold_fc, window, deadline=3e-6):
+    """Missed and extra hits, a hit that chatters, and a missing or late ready.
+
+    Every charge must start within deadline of en, and no two charges may lie closer than the hit window.
+    """
     enables = crossings(times, en, level)
     if not enables:
         raise MeasureError("en never rises in the record")
     charges = pulses(times, mon)
     if not charges:
         raise MeasureError("the record holds no test charge")
+    starts = [start for start, _ in charges]
+    for earlier, later in zip(starts, starts[1:]):
+        if later - earlier < window:
+            raise MeasureError(f"charges at {earlier * 1e6:.4g} and {later * 1e6:.4g} us lie closer than the "
+                               f"{window * 1e9:.0f} ns hit window")
+    if starts[-1] > enables[0] + deadline:
+        raise MeasureError(f"a charge at {(starts[-1] - enables[0]) * 1e6:.4g} us after en lies outside the "
+                           f"{deadline * 1e6:g} us after en in which the channel must be ready")
     edges = crossings(times, hit, level)
     errors, notes = 0, []
     readies = [edge for edge in crossings(times, ready, level) if edge > enables[0]]
@@ -196,9 +207,94 @@ def trim_figures(baselines, untrimmed, curve, trip=0.0):
         raise MeasureError("the peak-versus-charge curve needs two points or more")
     thresholds = [charge_of(curve, trip - baselines[code]) for code in range(32)]
     centre = charge_of(curve, trip - untrimmed)
-    steps = [abs(later - earlier) for earlier, later in zip(thresholds, thresholds[1:])]
+
+    # steps signed in the direction from code 0 to 31, so that a step the wrong way cannot hide
+    direction = 1 if thresholds[31] > thresholds[0] else -1
+    steps = [direction * (later - earlier) for earlier, later in zip(thresholds, thresholds[1:])]
+    for code, step in enumerate(steps):
+        if step <= 0:
+            raise MeasureError(f"the threshold goes the wrong way from code {code} to {code + 1} "
+                               f"({thresholds[code]:.4f} to {thresholds[code + 1]:.4f} fC)")
+
     span = min(centre - min(thresholds), max(thresholds) - centre)
     return span, max(steps), thresholds
+
+
+# noise budget
+
+def read_noise(path):
+    """The scalars of ngspice's noise2 plot as 'print all' writes them, one 'name = value' a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: cannot read {line.strip()!r}") from None
+        if not equals or not math.isfinite(values[name.strip()]):
+            raise MeasureError(f"{path}, line {number}: cannot read {line.strip()!r}")
+    return values
+
+
+def instance_of(device):
+    """The schematic instance that holds a noise device: m.xdut.xpre.xmin.msky130_fd_pr__nfet_01v8 is xdut.xpre.xmin."""
+    parts = device.split(".")
+    if len(parts) > 1 and len(parts[0]) == 1:
+        parts = parts[1:]
+    if len(parts) > 1:
+        parts = parts[:-1]
+    return ".".join(parts)
+
+
+def noise_budget(values, volts_per_electron, tolerance=1e-4):
+    """The output noise and each instance's share in electrons, largest first.
+
+    values holds onoise_total, each device's onoise_total.DEVICE and its generators, which ngspice names
+    onoise_total.DEVICE.GENERATOR (transistors) or onoise_total_DEVICE_GENERATOR (resistors), all in V rms.
+    Generators must add up in quadrature to their device, and devices to the total.
+    """
+    if not volts_per_electron > 0:
+        raise MeasureError(f"the gain is {volts_per_electron:g} V per electron")
+    if "onoise_total" not in values:
+        raise MeasureError("the noise plot has no onoise_total")
+    total = values["onoise_total"]
+    names = {name[len("onoise_total") + 1:]: value for name, value in values.items()
+             if name.startswith("onoise_total") and name != "onoise_total"}
+    if not names:
+        raise MeasureError("the noise plot has no device contributions (noise needs its summary argument)")
+
+    # a generator extends a device's name by one '.' or '_' part
+    generators = {}
+    for name in names:
+        cut = max(name.rfind("."), name.rfind("_"))
+        while cut > 0:
+            if name[:cut] in names:
+                generators.setdefault(name[:cut], []).append(name)
+                break
+            cut = max(name.rfind(".", 0, cut), name.rfind("_", 0, cut))
+    inner = {name for members in generators.values() for name in members}
+    devices = [name for name in names if name not in inner]
+
+    for device, members in generators.items():
+        combined = math.sqrt(sum(names[name] ** 2 for name in members))
+        if abs(combined - names[device]) > tolerance * names[device] + 1e-15:
+            raise MeasureError(f"the generators of {device} add up to {combined:.6g} V, the device to {names[device]:.6g} V")
+    combined = math.sqrt(sum(names[device] ** 2 for device in devices))
+    if abs(combined - total) > tolerance * total:
+        raise MeasureError(f"the devices add up to {combined:.6g} V, the total is {total:.6g} V")
+
+    shares = {}
+    for device in devices:
+        instance = instance_of(device)
+        shares[instance] = shares.get(instance, 0.0) + names[device] ** 2
+    ranked = sorted(((instance, math.sqrt(power) / volts_per_electron) for instance, power in shares.items()),
+                    key=lambda item: item[1], reverse=True)
+    return total / volts_per_electron, ranked
 
 
 # command line
@@ -218,51 +314,93 @@ def _folder(arguments):
     return Path(folder)
 
 
+def _function(folder, arguments):
+    data = read_table(folder / "function.txt", ["v(hit)", "v(ready)", "v(mon)", "v(en)"])
+    errors, notes = function_errors(data["time"], data["v(hit)"], data["v(ready)"], data["v(mon)"], data["v(en)"],
+                                    _level(arguments), arguments.threshold_fc, arguments.window or 200e-9)
+    for note in notes:
+        print(f"note: {note}")
+    print(f"errors = {errors}")
+
+
+LEAKAGES = {"100na": "", "0na": "_dark"}
+
+
+def _wake(folder, arguments):
+    channels = [name + suffix for suffix in LEAKAGES.values() for name in ("dpdn_ref", "dpdn_wake", "dpdn_quiet")]
+    data = read_table(folder / "wake.txt", channels + ["dpdn_late", "mon", "en", "hold_cpl"])
+    times, level = data["time"], _level(arguments)
+
+    # both leakages are printed before a failure of either is raised
+    results, failures = {}, []
+    for leakage, suffix in LEAKAGES.items():
+        try:
+            results[leakage] = wake_time(times, data["dpdn_ref" + suffix], data["dpdn_wake" + suffix], data["dpdn_quiet" + suffix],
+                                         data["mon"], data["en"], level, arguments.window or 100e-9)
+        except MeasureError as error:
+            failures.append(f"at {leakage}: {error}")
+    for leakage, (whole, gain, threshold, _) in results.items():
+        print(f"gain_settled_{leakage}_us = {gain * 1e6:.4f}")
+        print(f"threshold_settled_{leakage}_us = {threshold * 1e6:.4f}")
+        print(f"wake_{leakage}_us = {whole * 1e6:.4f}")
+    if failures:
+        raise MeasureError("; ".join(failures))
+    print(f"wake_us = {max(whole for whole, *_ in results.values()) * 1e6:.4f}")
+
+    releases = crossings(times, data["hold_cpl"], level, rising=False)
+    if not releases:
+        raise MeasureError("hold_cpl never falls in the record")
+    try:
+        late = recovery_time(times, data["dpdn_late"], data["dpdn_quiet"], results["100na"][3], releases[-1])
+        print(f"recovery_10fc_us = {late * 1e6:.4f}")
+    except MeasureError as error:
+        print(f"note: 10 fC at release 3 did not recover within the record: {error}")
+
+
+def _trim_table(path):
+    table = read_table(path, ["code", "baseline"], 32, False)
+    codes = {}
+    for code, baseline in zip(table["code"], table["baseline"]):
+        if code != round(code) or round(code) in codes:
+            raise MeasureError(f"{path}: code {code} is not a whole number or comes twice")
+        codes[round(code)] = baseline
+    return codes
+
+
+def _trim(folder, arguments):
+    curve = read_table(folder / "trim_curve.txt", ["charge", "peak"], 2, False)
+    curve = list(zip(curve["charge"], curve["peak"]))
+    untrimmed = read_table(folder / "trim_untrimmed.txt", ["baseline"], 1, False)["baseline"][0]
+    span, step, _ = trim_figures(_trim_table(folder / "trim_codes.txt"), untrimmed, curve)
+    print(f"span_fc = {span:.6f}")
+    print(f"step_fc = {step:.6f}")
+
+    # the same DAC at the fixture's own itrim, which gates nothing
+    span, step, _ = trim_figures(_trim_table(folder / "trim_codes_fixed.txt"), untrimmed, curve)
+    print(f"span_fixed_fc = {span:.6f}")
+    print(f"step_fixed_fc = {step:.6f}")
+
+
+def _enc(folder, arguments):
+    gain = read_table(folder / "enc_gain.txt", ["volts_per_electron"], 1, False)["volts_per_electron"][0]
+    total, ranked = noise_budget(read_noise(folder / "enc_noise.txt"), gain)
+    print(f"output noise {total:.1f} e rms at the input; largest instances, in e rms:")
+    for instance, electrons in ranked[:arguments.count]:
+        print(f"  {electrons:8.1f}  {instance}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["function", "wake", "trim"])
+    parser.add_argument("figure", choices=["function", "wake", "trim", "enc"])
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--level", type=float, help="logic threshold in V (default half of $SIGNOFF_VDDD)")
     parser.add_argument("--threshold-fc", type=float, default=1.0, help="charge above which a hit is expected")
-    parser.add_argument("--window", type=float, help="time after a charge that its hit (default 400 ns) or peak (100 ns) may take")
+    parser.add_argument("--window", type=float, help="time after a charge that its hit (default 200 ns) or peak (100 ns) may take")
+    parser.add_argument("--count", type=int, default=12, help="noise contributors to list")
     arguments = parser.parse_args(argv)
     try:
         folder = _folder(arguments)
-        if arguments.figure == "function":
-            data = read_table(folder / "function.txt", ["v(hit)", "v(ready)", "v(mon)", "v(en)"])
-            errors, notes = function_errors(data["time"], data["v(hit)"], data["v(ready)"], data["v(mon)"], data["v(en)"],
-                                            _level(arguments), arguments.threshold_fc, arguments.window or 400e-9)
-            for note in notes:
-                print(f"note: {note}")
-            print(f"errors = {errors}")
-        elif arguments.figure == "wake":
-            data = read_table(folder / "wake.txt", ["dpdn_ref", "dpdn_wake", "dpdn_quiet", "dpdn_late", "mon", "en", "hold_cpl"])
-            times = data["time"]
-            whole, gain, threshold, volts_per_fc = wake_time(times, data["dpdn_ref"], data["dpdn_wake"], data["dpdn_quiet"],
-                                                              data["mon"], data["en"], _level(arguments), arguments.window or 100e-9)
-            print(f"gain_settled_us = {gain * 1e6:.4f}")
-            print(f"threshold_settled_us = {threshold * 1e6:.4f}")
-            print(f"wake_us = {whole * 1e6:.4f}")
-            releases = crossings(times, data["hold_cpl"], _level(arguments), rising=False)
-            if not releases:
-                raise MeasureError("hold_cpl never falls in the record")
-            try:
-                late = recovery_time(times, data["dpdn_late"], data["dpdn_quiet"], volts_per_fc, releases[-1])
-                print(f"recovery_10fc_us = {late * 1e6:.4f}")
-            except MeasureError as error:
-                print(f"note: 10 fC at release 3 did not recover within the record: {error}")
-        else:
-            table = read_table(folder / "trim_codes.txt", ["code", "baseline"], 32, False)
-            curve = read_table(folder / "trim_curve.txt", ["charge", "peak"], 2, False)
-            untrimmed = read_table(folder / "trim_untrimmed.txt", ["baseline"], 1, False)["baseline"]
-            codes = {}
-            for code, baseline in zip(table["code"], table["baseline"]):
-                if code != round(code) or round(code) in codes:
-                    raise MeasureError(f"code {code} is not a whole number or comes twice")
-                codes[round(code)] = baseline
-            span, step, _ = trim_figures(codes, untrimmed[0], list(zip(curve["charge"], curve["peak"])))
-            print(f"span_fc = {span:.6f}")
-            print(f"step_fc = {step:.6f}")
+        {"function": _function, "wake": _wake, "trim": _trim, "enc": _enc}[arguments.figure](folder, arguments)
     except MeasureError as error:
         print(f"Error: {error}")
         return 1

@@ -1,4 +1,5 @@
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -8,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
 STEP = 0.5e-9
 
 
@@ -30,11 +32,26 @@ def triangle(times, start, charge_fc):
 
 
 def step(times, when, high=1.8):
-    return [high if time >= when else 0.0 for time in times]
+    """A logic edge of 1 ns that crosses half its swing at when."""
+    return [high * min(1.0, max(0.0, (time - when) / 1e-9 + 0.5)) for time in times]
 
 
 def add(*records):
     return [sum(values) for values in zip(*records)]
+
+
+def write_record(path, times, columns):
+    """A record as wrdata writes it with wr_singlescale and wr_vecnames."""
+    names = list(columns)
+    lines = [" time " + " ".join(names)]
+    for index, time in enumerate(times):
+        lines.append(" " + " ".join(f"{value:.10e}" for value in [time] + [columns[name][index] for name in names]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def printed(text):
+    """The 'name = value' lines of a command's output, as signoff reads them."""
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line and not line.startswith("note:"))
 
 
 # records
@@ -81,50 +98,135 @@ def test_pulse_cut_by_the_record_fails():
         measure.pulses(times, triangle(times, 20e-9, 2.0))
 
 
-# function
+# function: en at 1 us, ready at 2 us, charges every 250 ns from 1.55 to 2.8 us after en
 
-def function_record(hits, ready_at=2e-6):
-    times = grid(5e-6)
-    charges = [(2.5e-6, 0.3), (3.0e-6, 2.0), (3.5e-6, 0.3), (4.0e-6, 10.0)]
+EN = 1e-6
+CHARGES = [(2.55e-6, 0.3), (2.80e-6, 2.0), (3.05e-6, 0.3), (3.30e-6, 4.0), (3.55e-6, 0.3), (3.80e-6, 10.0)]
+HITS = [2.83e-6, 3.33e-6, 3.83e-6]
+
+
+def function_record(hits, ready_at=2e-6, charges=CHARGES, width=20e-9, end=4.05e-6):
+    times = grid(end)
     mon = add(*[triangle(times, start, charge) for start, charge in charges])
     hit = [0.0] * len(times)
     for when in hits:
-        hit = add(hit, [1.8 if when <= time <= when + 20e-9 else 0.0 for time in times])
-    return times, hit, step(times, ready_at), mon, step(times, 1e-6)
+        hit = add(hit, [1.8 if when <= time <= when + width else 0.0 for time in times])
+    return times, hit, step(times, ready_at), mon, step(times, EN)
+
+
+def function_errors(*arguments, **keywords):
+    return measure.function_errors(*function_record(*arguments, **keywords), 0.9, 1.0, 200e-9)[0]
+
+
+def run_function(tmp_path, capsys, *arguments, **keywords):
+    times, hit, ready, mon, en = function_record(*arguments, **keywords)
+    write_record(tmp_path / "function.txt", times, {"v(hit)": hit, "v(ready)": ready, "v(mon)": mon, "v(en)": en})
+    status = measure.main(["function", "--dir", str(tmp_path), "--level", "0.9"])
+    return status, capsys.readouterr().out
 
 
 def test_function_counts_nothing_when_right():
-    assert measure.function_errors(*function_record([3.03e-6, 4.02e-6]), 0.9, 1.0, 400e-9)[0] == 0
+    assert function_errors(HITS) == 0
 
 
-@pytest.mark.parametrize("hits, errors", [([4.02e-6], 1), ([3.03e-6], 1), ([2.53e-6, 3.03e-6, 4.02e-6], 1),
-                                          ([3.03e-6, 3.2e-6, 4.02e-6], 1), ([1.5e-6, 3.03e-6, 4.02e-6], 1), ([], 2)])
+@pytest.mark.parametrize("hits, errors", [(HITS[1:], 1), (HITS[:2], 1), ([2.58e-6] + HITS, 1), (HITS + [2.9e-6], 1),
+                                          ([1.5e-6] + HITS, 1), ([], 3)])
 def test_function_counts_missed_and_extra_hits(hits, errors):
-    assert measure.function_errors(*function_record(hits), 0.9, 1.0, 400e-9)[0] == errors
+    assert function_errors(sorted(hits)) == errors
+
+
+def test_function_counts_the_rising_edge_of_a_long_hit():
+    # each hit outlasts its window, so its falling edge lands in the next charge's window or past the record
+    assert function_errors(HITS, width=300e-9) == 0
+
+
+@pytest.mark.parametrize("hit", [2.79e-6, 3.03e-6])
+def test_function_hit_rising_outside_its_window(hit):
+    # high from before the charge into its window, or rising after the window has closed
+    hits = [hit] + HITS[1:]
+    assert function_errors(hits, width=60e-9) == 2
 
 
 def test_function_needs_ready_before_the_charges():
-    assert measure.function_errors(*function_record([3.03e-6, 4.02e-6], ready_at=2.7e-6), 0.9, 1.0, 400e-9)[0] == 1
-    assert measure.function_errors(*function_record([3.03e-6, 4.02e-6], ready_at=9e-6), 0.9, 1.0, 400e-9)[0] == 1
+    assert function_errors(HITS, ready_at=2.6e-6) == 1
+    assert function_errors(HITS, ready_at=9e-6) == 1
 
 
-# wake-up
+def test_function_refuses_charges_closer_than_the_window():
+    charges = [(2.55e-6, 0.3), (2.70e-6, 2.0)] + CHARGES[2:]
+    with pytest.raises(MeasureError):
+        function_errors([2.73e-6] + HITS[1:], charges=charges)
+
+
+def test_function_refuses_a_charge_after_the_wake_deadline():
+    charges = CHARGES[:-1] + [(4.05e-6, 10.0)]
+    with pytest.raises(MeasureError):
+        function_errors(HITS[:2] + [4.08e-6], charges=charges, end=4.3e-6)
+
+
+def test_function_command_prints_the_count(tmp_path, capsys):
+    status, out = run_function(tmp_path, capsys, HITS)
+    assert status == 0 and printed(out) == {"errors": "0"}
+
+
+def test_function_command_prints_one_missed_hit(tmp_path, capsys):
+    status, out = run_function(tmp_path, capsys, HITS[:2])
+    assert status == 0 and printed(out) == {"errors": "1"}
+
+
+def test_function_command_counts_a_hit_rising_before_its_charge(tmp_path, capsys):
+    status, out = run_function(tmp_path, capsys, [2.79e-6] + HITS[1:], width=60e-9)
+    assert status == 0 and printed(out) == {"errors": "2"}
+    assert "extra hit at 2.79 us" in out
+
+
+def test_function_command_fails_on_a_missing_column(tmp_path, capsys):
+    times, hit, ready, mon, en = function_record(HITS)
+    write_record(tmp_path / "function.txt", times, {"v(hit)": hit, "v(mon)": mon, "v(en)": en})
+    assert measure.main(["function", "--dir", str(tmp_path), "--level", "0.9"]) == 1
+    out = capsys.readouterr().out
+    assert "Error:" in out and "errors" not in printed(out)
+
+
+def test_command_fails_on_a_missing_record(tmp_path, capsys):
+    assert measure.main(["function", "--dir", str(tmp_path), "--level", "0.9"]) == 1
+    assert "Error:" in capsys.readouterr().out
+
+
+# wake-up: en at 0.1 us, release 3 at 1.0 us, 95 mV/fC
+
+GAIN = 0.095
+BASE = -0.095
+
+
+def shaped(times, start, height):
+    return [height * math.exp(1 - (time - start) / 25e-9) * (time - start) / 25e-9 if time > start else 0.0 for time in times]
+
+
+def wake_channels(times, starts, gain_errors, threshold):
+    """The awake, woken and quiet channels; threshold(time) is the quiet channel's error in fC."""
+    reference = add([BASE] * len(times), *[shaped(times, start, 2 * GAIN) for start in starts])
+    woken = add([BASE] * len(times), *[shaped(times, start, 2 * GAIN * (1 - error)) for start, error in zip(starts, gain_errors)])
+    quiet = [BASE + GAIN * threshold(time) if time >= 0.1e-6 else 0.0 for time in times]
+    return reference, woken, quiet
+
+
+def falling(start_fc, end):
+    return lambda time: start_fc * max(0.0, 1 - (time - 0.1e-6) / (end - 0.1e-6))
+
 
 def wake_record(gain_errors, threshold_start_fc, threshold_end):
-    """2 fC pulses every 200 ns from 0.6 us; en at 0.1 us; 95 mV/fC; the quiet channel's error in fC falls linearly to 0."""
+    """2 fC pulses every 200 ns from 0.6 us; the quiet channel's error falls linearly to 0."""
     times = grid(3e-6)
     starts = [0.6e-6 + 0.2e-6 * index for index in range(len(gain_errors))]
     mon = add(*[triangle(times, start, 2.0) for start in starts])
-    gain, base = 0.095, -0.095
-
-    def shaped(start, height):
-        return [height * math.exp(1 - (time - start) / 25e-9) * (time - start) / 25e-9 if time > start else 0.0 for time in times]
-
-    reference = add([base] * len(times), *[shaped(start, 2 * gain) for start in starts])
-    woken = add([base] * len(times), *[shaped(start, 2 * gain * (1 - error)) for start, error in zip(starts, gain_errors)])
-    quiet = [base + gain * threshold_start_fc * max(0.0, 1 - (time - 0.1e-6) / (threshold_end - 0.1e-6)) if time >= 0.1e-6 else 0.0
-             for time in times]
+    reference, woken, quiet = wake_channels(times, starts, gain_errors, falling(threshold_start_fc, threshold_end))
     return times, reference, woken, quiet, mon, step(times, 0.1e-6)
+
+
+def held_then_released(end):
+    """In the band while the hold lasts, 1 fC out at release 3 (1.0 us), back to 0 at end."""
+    return lambda time: 0.05 if time < 1e-6 else max(0.0, 1 - (time - 1e-6) / (end - 1e-6))
 
 
 def test_wake_gain_later_than_threshold():
@@ -144,6 +246,19 @@ def test_wake_threshold_later_than_gain():
     assert whole == pytest.approx(threshold)
 
 
+def test_wake_counts_the_last_entry_into_each_band():
+    # both criteria are met during the hold, leave their bands at release 3 and come back
+    times = grid(3e-6)
+    starts = [0.3e-6, 0.5e-6, 0.7e-6, 1.1e-6, 1.3e-6, 1.5e-6, 1.7e-6, 1.9e-6]
+    errors = [0.0, 0.0, 0.0, 0.3, 0.15, 0.0, 0.0, 0.0]
+    mon = add(*[triangle(times, start, 2.0) for start in starts])
+    reference, woken, quiet = wake_channels(times, starts, errors, held_then_released(2.0e-6))
+    whole, gain, threshold, _ = measure.wake_time(times, reference, woken, quiet, mon, step(times, 0.1e-6), 0.9, 100e-9)
+    assert gain == pytest.approx(1.3e-6 + 0.2e-6 * 2 / 3 - 0.1e-6, abs=3e-9)
+    assert threshold == pytest.approx(1.8e-6 - 0.1e-6, abs=1e-12)
+    assert whole == pytest.approx(threshold)
+
+
 def test_wake_not_settled_in_the_record_fails():
     with pytest.raises(MeasureError):
         measure.wake_time(*wake_record([0.5, 0.3, 0.2, 0.2, 0.2, 0.2, 0.2, 0.2], 0.4, 1.1e-6), 0.9, 100e-9)
@@ -156,6 +271,57 @@ def test_wake_recovery():
     quiet = [-0.095] * len(times)
     disturbed = [-0.095 + 0.095 * 1.0 * max(0.0, 1 - (time - 1e-6) / 1e-6) if time >= 1e-6 else -0.095 for time in times]
     assert measure.recovery_time(times, disturbed, quiet, 0.095, 1e-6) == pytest.approx(0.8e-6, abs=3e-9)
+
+
+def write_wake(folder, ends, dark=True):
+    """wake.txt with the threshold of each leakage back in its band at ends[leakage]; gain settles by 1.4 us.
+
+    The 10 fC channel is 1 fC off at release 3 and back within 0.2 fC 0.4 us later.
+    """
+    times = grid(3e-6)
+    starts = [0.3e-6, 0.5e-6, 0.7e-6, 1.1e-6, 1.3e-6, 1.5e-6, 1.7e-6, 1.9e-6, 2.1e-6, 2.3e-6, 2.5e-6]
+    errors = [1.0, 1.0, 1.0, 0.3, 0.1, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
+    mon = add(*[triangle(times, start, 2.0) for start in starts])
+    columns = {}
+    for leakage, suffix in measure.LEAKAGES.items():
+        if suffix and not dark:
+            continue
+        reference, woken, quiet = wake_channels(times, starts, errors, held_then_released(ends[leakage]))
+        columns.update({"dpdn_ref" + suffix: reference, "dpdn_wake" + suffix: woken, "dpdn_quiet" + suffix: quiet})
+    late = [value + GAIN * max(0.0, 1 - (time - 1e-6) / 0.5e-6) if time >= 1e-6 else value
+            for time, value in zip(times, columns["dpdn_quiet"])]
+    columns.update({"dpdn_late": late, "mon": mon, "en": step(times, 0.1e-6),
+                    "hold_cpl": [1.8 - value for value in step(times, 1e-6)]})
+    write_record(folder / "wake.txt", times, columns)
+
+
+@pytest.mark.parametrize("ends, wake_us", [({"100na": 2.0e-6, "0na": 1.5e-6}, "1.7000"),
+                                           ({"100na": 1.5e-6, "0na": 2.25e-6}, "1.9000")])
+def test_wake_command_prints_the_later_leakage(tmp_path, capsys, ends, wake_us):
+    write_wake(tmp_path, ends)
+    assert measure.main(["wake", "--dir", str(tmp_path), "--level", "0.9"]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["wake_us"] == wake_us
+    for leakage, end in ends.items():
+        threshold = (1e-6 + 0.8 * (end - 1e-6) - 0.1e-6) * 1e6
+        assert float(figures[f"threshold_settled_{leakage}_us"]) == pytest.approx(threshold, abs=1e-4)
+        assert float(figures[f"gain_settled_{leakage}_us"]) == pytest.approx(1.3, abs=2e-3)
+        assert float(figures[f"wake_{leakage}_us"]) == pytest.approx(threshold, abs=1e-4)
+    assert figures["recovery_10fc_us"] == "0.4000"
+
+
+def test_wake_command_needs_both_leakages(tmp_path, capsys):
+    write_wake(tmp_path, {"100na": 2.0e-6, "0na": 1.5e-6}, dark=False)
+    assert measure.main(["wake", "--dir", str(tmp_path), "--level", "0.9"]) == 1
+    out = capsys.readouterr().out
+    assert "Error:" in out and "dpdn_ref_dark" in out and "wake_us" not in printed(out)
+
+
+def test_wake_command_fails_when_one_leakage_never_settles(tmp_path, capsys):
+    write_wake(tmp_path, {"100na": 2.0e-6, "0na": 9e-6})
+    assert measure.main(["wake", "--dir", str(tmp_path), "--level", "0.9"]) == 1
+    out = capsys.readouterr().out
+    assert "Error:" in out and "at 0na" in out and "wake_us" not in printed(out)
 
 
 # trim
@@ -178,12 +344,32 @@ def test_trim_even_steps():
     assert thresholds[0] < thresholds[31]
 
 
+def test_trim_falling_table():
+    codes, untrimmed = trim_table([0.039] * 31, 0.4 + 15.5 * 0.039)
+    falling = {code: codes[31 - code] for code in codes}
+    span, step, thresholds = measure.trim_figures(falling, untrimmed, LINEAR)
+    assert step == pytest.approx(0.039, rel=1e-6)
+    assert span == pytest.approx(15.5 * 0.039, rel=1e-6)
+    assert thresholds[0] > thresholds[31]
+
+
 @pytest.mark.parametrize("wide", [2, 28])
 def test_trim_one_wide_step_either_end(wide):
     steps = [0.039] * 31
     steps[wide] = 0.06
     codes, untrimmed = trim_table(steps, 1.0)
     assert measure.trim_figures(codes, untrimmed, LINEAR)[1] == pytest.approx(0.06, rel=1e-6)
+
+
+@pytest.mark.parametrize("code, falling", [(3, False), (27, False), (3, True)])
+def test_trim_step_the_wrong_way_fails(code, falling):
+    steps = [0.039] * 31
+    steps[code] = -0.01
+    codes, untrimmed = trim_table(steps, 1.0)
+    if falling:
+        codes = {number: codes[31 - number] for number in codes}
+    with pytest.raises(MeasureError, match="wrong way"):
+        measure.trim_figures(codes, untrimmed, LINEAR)
 
 
 @pytest.mark.parametrize("centre, short_side", [(1.05, "high"), (0.95, "low")])
@@ -217,18 +403,96 @@ def test_trim_outside_the_curve_fails():
         measure.trim_figures(codes, untrimmed, [(0.0, 0.0), (1.0, 0.095)])
 
 
-# command line
-
-def test_command_fails_on_a_missing_record(tmp_path, capsys):
-    assert measure.main(["function", "--dir", str(tmp_path), "--level", "0.9"]) == 1
-    assert "Error:" in capsys.readouterr().out
+def write_codes(path, codes):
+    path.write_text("code baseline\n" + "".join(f"{code} {value:.9g}\n" for code, value in codes.items()))
 
 
-def test_command_prints_the_trim_figures(tmp_path, capsys):
-    codes, untrimmed = trim_table([0.039] * 31, 0.4 + 15.5 * 0.039)
-    (tmp_path / "trim_codes.txt").write_text("code baseline\n" + "".join(f"{code} {value:.9g}\n" for code, value in codes.items()))
-    (tmp_path / "trim_curve.txt").write_text("charge peak\n" + "".join(f"{charge} {peak}\n" for charge, peak in LINEAR))
-    (tmp_path / "trim_untrimmed.txt").write_text(f"baseline\n{untrimmed:.9g}\n")
+def write_trim(folder, steps, fixed_steps):
+    codes, untrimmed = trim_table(steps, 0.4 + 15.5 * 0.039)
+    write_codes(folder / "trim_codes.txt", codes)
+    if fixed_steps is not None:
+        write_codes(folder / "trim_codes_fixed.txt", trim_table(fixed_steps)[0])
+    (folder / "trim_curve.txt").write_text("charge peak\n" + "".join(f"{charge} {peak}\n" for charge, peak in LINEAR))
+    (folder / "trim_untrimmed.txt").write_text(f"baseline\n{untrimmed:.9g}\n")
+
+
+def test_trim_command_prints_both_tables(tmp_path, capsys):
+    write_trim(tmp_path, [0.039] * 31, [0.035] * 31)
     assert measure.main(["trim", "--dir", str(tmp_path)]) == 0
+    assert printed(capsys.readouterr().out) == {"span_fc": "0.604500", "step_fc": "0.039000",
+                                                "span_fixed_fc": "0.480500", "step_fixed_fc": "0.035000"}
+
+
+def test_trim_command_fails_on_a_step_the_wrong_way(tmp_path, capsys):
+    steps = [0.039] * 31
+    steps[12] = -0.005
+    write_trim(tmp_path, steps, [0.035] * 31)
+    assert measure.main(["trim", "--dir", str(tmp_path)]) == 1
     out = capsys.readouterr().out
-    assert "span_fc = 0.6045" in out and "step_fc = 0.039" in out
+    assert "from code 12 to 13" in out and "step_fc" not in printed(out)
+
+
+def test_trim_command_needs_the_fixed_table(tmp_path, capsys):
+    write_trim(tmp_path, [0.039] * 31, None)
+    assert measure.main(["trim", "--dir", str(tmp_path)]) == 1
+    assert "trim_codes_fixed.txt does not exist" in capsys.readouterr().out
+
+
+# noise budget: tests/cases/enc holds 1 nV per electron and three instances of 1300, 800 and 500 e
+
+def noise_lines(shares):
+    """print all of a noise2 plot for instances given as {name: V rms of each of its devices' generators}."""
+    lines, total = [], 0.0
+    for device, generators in shares.items():
+        power = sum(value ** 2 for value in generators.values())
+        total += power
+        lines.append(f"onoise_total{device} = {math.sqrt(power):.10e}")
+        lines += [f"onoise_total{device}{generator} = {value:.10e}" for generator, value in generators.items()]
+    return [f"onoise_total = {math.sqrt(total):.10e}"] + lines
+
+
+def run_enc(folder, capsys):
+    status = measure.main(["enc", "--dir", str(folder)])
+    out = capsys.readouterr().out
+    return status, out, [line.split() for line in out.splitlines()[1:] if line.startswith("  ")]
+
+
+def test_enc_case_ranks_the_instances(capsys):
+    status, out, rows = run_enc(CASES / "enc", capsys)
+    assert status == 0
+    assert "output noise 1606.2 e" in out
+    assert rows == [["1300.0", "xdut.xloops.xshaper.xr1"], ["800.0", "rshot"], ["500.0", "xdut.xloops.xpre.xmin"]]
+
+
+@pytest.mark.parametrize("first, second", [(3e-7, 4e-7), (4e-7, 3e-7)])
+def test_enc_ranks_in_both_orders(tmp_path, capsys, first, second):
+    shares = {".m.xdut.xa.xm1.msky130_fd_pr__nfet_01v8": {".id": first, ".1overf": 0.0},
+              ".m.xdut.xb.xm2.msky130_fd_pr__pfet_01v8": {".id": second, ".1overf": 0.0}}
+    (tmp_path / "enc_noise.txt").write_text("\n".join(noise_lines(shares)) + "\n")
+    (tmp_path / "enc_gain.txt").write_text("volts_per_electron\n1e-9\n")
+    status, out, rows = run_enc(tmp_path, capsys)
+    assert status == 0 and "output noise 500.0 e" in out
+    expected = [[f"{first * 1e9:.1f}", "xdut.xa.xm1"], [f"{second * 1e9:.1f}", "xdut.xb.xm2"]]
+    assert rows == sorted(expected, key=lambda row: -float(row[0]))
+
+
+@pytest.mark.parametrize("change", ["total", "generator", "gain", "garble", "drop_total", "no_gain"])
+def test_enc_refuses_a_budget_that_does_not_add_up(tmp_path, capsys, change):
+    for name in ("enc_noise.txt", "enc_gain.txt"):
+        shutil.copy(CASES / "enc" / name, tmp_path / name)
+    noise = (tmp_path / "enc_noise.txt").read_text().splitlines()
+    if change == "total":
+        noise = [line.replace("onoise_total = 1.606", "onoise_total = 1.706") for line in noise]
+    elif change == "generator":
+        noise = [line.replace("rbody_thermal = 1.2", "rbody_thermal = 1.1") for line in noise]
+    elif change == "garble":
+        noise.insert(3, "onoise_total_rshot 8.0e-07")
+    elif change == "drop_total":
+        noise = [line for line in noise if not line.startswith("onoise_total =")]
+    (tmp_path / "enc_noise.txt").write_text("\n".join(noise) + "\n")
+    if change == "gain":
+        (tmp_path / "enc_gain.txt").write_text("volts_per_electron\n0\n")
+    elif change == "no_gain":
+        (tmp_path / "enc_gain.txt").unlink()
+    status, out, rows = run_enc(tmp_path, capsys)
+    assert status == 1 and out.startswith("Error:") and not rows
