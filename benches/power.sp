@@ -25,10 +25,21 @@ cready ready 0 10f
 .control
 save i(vdda) i(vddd) v(ready) v(vdda) v(vddd)
 tran 0.2n 2.5u 0 2n
+let half = v(vddd)[0] / 2
+set level = $&half
+
+* a channel that never asserted ready gets no power figure: the measure fails and voids the run
+meas tran ready_s when v(ready)=$level rise=1
+let ready_us = ready_s * 1e6
+print ready_us
+
 meas tran ia avg i(vdda) from=2u to=2.5u
 meas tran id avg i(vddd) from=2u to=2.5u
-meas tran ready_us when v(ready)=0.9 rise=1
-let power_mw = -(ia * v(vdda)[0] + id * v(vddd)[0]) * 1000
-print power_mw
+if ready_us lt 1.9
+  let power_mw = -(ia * v(vdda)[0] + id * v(vddd)[0]) * 1000
+  print power_mw
+else
+  echo "ready rose after the power window opened at 2 us, so no power figure"
+end
 .endc
 .end
