@@ -9,11 +9,17 @@ vdda vdda 0 {vdd}
 vddd vddd 0 dc {vddd} ac 1
 vbench vbench 0 {vdd}
 
-xdut vdda vddd 0 in hit ibias ith itrim vddd 0 0 0 0 vddd 0 0 0 0 channel_core
-chit hit 0 10f
+* both supplies return through one vss pin: a 1.5 mm bond wire (about 1 nH/mm) and its pad
+rpackage vss wire 0.2
+lpackage wire 0 1.5n
+
+xdut vdda vddd vss in hit ibias ith itrim vddd vss vss vss vss vddd vss vss vss vss channel_core
+chit hit vss 10f
 ibias vbench ibias 10u
 ith vbench ith {ith_ua*1u}
 itrim vbench itrim {itrim_ua*1u}
+
+* the detector is referred to the board, so the ground bounce reaches in
 xdet in 0 detector leak=100n
 
 .control
