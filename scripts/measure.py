@@ -231,12 +231,12 @@ def read_noise(path):
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
             continue
-        name, equals, value = line.partition(" = ")
+        name, _, value = line.partition(" = ")
         try:
             values[name.strip()] = float(value)
         except ValueError:
-            raise MeasureError(f"{path}, line {number}: cannot read {line.strip()!r}") from None
-        if not equals or not math.isfinite(values[name.strip()]):
+            values[name.strip()] = math.nan
+        if not math.isfinite(values[name.strip()]):
             raise MeasureError(f"{path}, line {number}: cannot read {line.strip()!r}")
     return values
 
