@@ -7,7 +7,11 @@ PYTHON ?= python3
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/wake_seq.vvp
 
-.PHONY: all netlists rtl sim test unit signoff clean
+CROSSING_CONFIG := benches/crossings.toml
+CROSSINGS := slow_cold fast_hot_low slow_passives_low fast_passives_high
+CROSSING_BENCHES := gain loops walk trim sleep power
+
+.PHONY: all netlists rtl sim test unit signoff crossings clean
 
 all: netlists rtl
 
@@ -38,6 +42,21 @@ signoff: all
 test: all unit
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'; exit $$status
+
+# each block's shortest bench at the crossings, outside CI; the table is recorded in doc/
+# a missed row must not stop the sweep, so the status of signoff sim is left to the table
+crossings: all
+	@rm -rf build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  for crossing in $(CROSSINGS); do \
+	    run=build/crossings/$$bench.$$crossing; mkdir -p $$run; echo "$$bench at $$crossing"; \
+	    rm -rf build/signoff/crossings.sim.$$bench; \
+	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$crossing > $$run/sim.log 2>&1 || true; \
+	    cp build/signoff/crossings.sim.$$bench/spec/table.md $$run/ 2>/dev/null || true; \
+	  done; \
+	done
+	$(PYTHON) scripts/crossings.py $(CROSSING_CONFIG) build/crossings $(CROSSING_BENCHES) > doc/crossings.rst
+	@cat doc/crossings.rst
 
 clean:
 	rm -rf build
