@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults that they could show. The plan was then fixed, and every serious finding is covered by a bench or a test. The severity is the reviewers' own. Nothing in this table was simulated at review time.
+The plan of the channel was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults that they could show. The plan was then fixed, and every serious finding is covered by a bench or a test. The severity is the reviewers' own. Nothing in this table was simulated at review time. DR-12 to DR-16 come from a later review of the amended wake-up section, made the same way.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,153 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - minor
      - Text corrected.
      - None needed.
+   * - DR-12
+     - While ``hold_cpl`` holds both discri gates at ``vcm``, the quiet channel sits on the awake baseline, so a wake time read at the first entry into the 0.2 fC band would pass about 1.1 us after ``en``, before release 3 freezes its error.
+     - serious
+     - Each criterion's time is its last entry into its band, and the record runs at least 3 tau_ac past release 3.
+     - A known-answer test of the wake arithmetic with a record that is inside the band during the hold, leaves it at release 3 and comes back.
+   * - DR-13
+     - Thirty unit gates switched onto a bias line at the settle edge would pull it to a few percent of its level and restart the runaway of the first cut. ``vcasn`` and ``rep_pre`` were missing from the lines that must be up.
+     - serious
+     - Boost gates sit on their lines from bias start, the boost branches are switched in series, and every preamplifier line is up within bias start.
+     - ``wake`` at every corner, with every line printed at the start of settle.
+   * - DR-14
+     - Release 1 waits on ``vfeed``, whose time constant grows with absolute temperature, so a release 1 sized at ss_cold leaves about 3.5 mV at ``out`` at ff_hot, which freezes 1.3 fC.
+     - serious
+     - Each phase length is a parameter of ``wake_seq``, and its default is set at the corner where that phase is slowest.
+     - Residues of ``out`` and S2 at release 3 printed by ``wake`` at every corner.
+   * - DR-15
+     - The model and the transistors run the same sequencer, so their wake-up times differ only in the residue frozen at release 3. Without that term the model reads 15 to 24% fast, and taking it from the wake bench itself would be circular.
+     - serious
+     - The agreement bench runs its own wake deck of the preamplifier, shaper and bias, and the model applies those residues as a step on the coupling capacitor.
+     - ``model_agreement`` at every corner, once the model exists.
+   * - DR-16
+     - The replica's enable was named after a phase that the sequencer does not produce, which would leave the shaper held to a dead replica through release 1.
+     - minor
+     - The replica is on while ``bias_en`` and ``hold_shp`` are both asserted.
+     - The logic bench, once it exists, checks that the replica's enable is asserted whenever ``hold_pre`` or ``hold_shp`` is.
+
+Review of the first cut
+-----------------------
+
+The first cut, the whole channel at typical on the schematic, was reviewed as built: its netlists, benches, measurements, open items and one whole run on a clean clone. The findings below carry the reviewers' evidence in short. The severity is given here by the effect on a row of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - The function bench placed its charges from 6 us after ``en``, because a 2 fC charge 2.8 us after ``en`` was missed at tt. A row met that way says nothing about the 3 us wake-up.
+     - serious
+     - The charges are back inside the 3 us after ``en`` (the first after ``ready``, the last 2.8 us after ``en``; 0.3, 2, 0.3, 4, 0.3 and 10 fC), and the wake-up is mended instead.
+     - ``function`` and ``function_typ`` at every corner.
+   * - R-2
+     - Every ss run stopped in the operating point, because nfet_01v8 at W = 0.42 um and L = 20 um falls in a model bin whose Pclm is negative at ss.
+     - serious
+     - Every long filter device is 0.5 um wide, which lies in another bin.
+     - Every bench at ss_cold, and the crossings at ss.
+   * - R-3
+     - The boost started before the sink lines conducted. The boosted Mf pulled ``in`` up by 1.9 V and ``out`` to ground, and ``out`` was still 8.9 mV high at release 3, which froze 5.3 fC onto the coupling capacitor.
+     - serious
+     - A bias start phase, start-up helpers on the slow lines, boost branches switched in series, and phase lengths from the settling at the slowest corner.
+     - ``wake`` at every corner, with the lines at the start of settle and the residues at release 3 printed.
+   * - R-4
+     - The boost devices and the replica stack were not scaled copies of the devices they stand for, so during settle Mf ran at 1.67 times its current and ``out`` sat 26 mV high.
+     - serious
+     - The boost feedback pair, the boost sink and the replica stack are built from the unit fingers of Mf, its sink and the ``vfeed`` stack.
+     - ``wake`` residues at release 3.
+   * - R-5
+     - In sleep the threshold mirror kept 4.5 uA flowing into ``dp`` at ff, 1.9 V and 85 C.
+     - serious
+     - A series switch at the mirror's drain, off in sleep.
+     - ``sleep`` at 85 C.
+   * - R-6
+     - The preamplifier's open-loop gain was about 300 at tt and 143 at ss_cold, so its input capacitance of 5 pF took 15 to 25% of the charge gain.
+     - minor
+     - A longer load at the same V_dsat and a current bleed at the cascode's source, so the load carries less current and has a higher output resistance.
+     - ``gain`` and ``loops`` at every corner.
+   * - R-7
+     - Gain read 59 to 68 mV/fC and peaking 25 to 35 ns, against 70 to 130 mV/fC and about 25 ns.
+     - serious
+     - Shaper capacitors and discri load resized, and the gain centred again after the preamplifier changed.
+     - ``gain`` at every corner, both temperatures and both leakages.
+   * - R-8
+     - ENC read 1495 e at tt once the deck saved its noise vectors, against 1200 e.
+     - serious
+     - The input stage of R-15, a filtered feedback gate and decoupled bias lines. The enc bench prints its largest contributors beside the total.
+     - ``enc`` at both temperatures at every corner.
+   * - R-9
+     - The threshold deck never printed, because ngspice reads ``<`` and ``>`` on a ``let`` line as redirection.
+     - serious
+     - ``lt`` and ``gt``.
+     - ``threshold`` over 30 mismatch samples.
+   * - R-10
+     - With 31 equal current steps the trim steps are unequal in charge, because the peak compresses 13% between 0.35 and 2.15 fC. The largest step read 0.0446 fC with a span of 0.629 fC.
+     - serious
+     - FIX_R10
+     - ``trim`` rows at every corner, and the firing-charge searches at codes 0, 15, 16 and 31 printed beside the DC table.
+   * - R-11
+     - The measurement tests passed with three planted slips in the measurement (the falling edge of ``hit`` counted, ``wake_us`` in nanoseconds, ``errors`` doubled), and ``abs()`` hid a negative trim step.
+     - minor
+     - Tests of the command's own output for a function and a wake record, a hit outside its charge window, and a trim table with a negative step.
+     - ``tests/test_measure.py``.
+   * - R-12
+     - The open items and the README gave figures that no single run had made.
+     - minor
+     - Both give the figures of one named whole run.
+     - The README and ``signoff/pending``.
+   * - R-13
+     - The power bench judged a channel whether or not it had woken, and two ``_us`` figures printed seconds.
+     - minor
+     - No power figure unless ``ready`` rose before the averaging window, and every ``_us`` figure in microseconds.
+     - ``power`` and its deck.
+   * - R-14
+     - The supply-rejection bench had an ideal ground, where a package shares ``vss`` between both supplies.
+     - minor
+     - ``vss`` returns to the board through one bond wire and pad, with the detector on the board side.
+     - ``psrr`` (stretch).
+   * - R-15
+     - The budget of R-8 by cause: the input's thermal noise, the unfiltered ``vfeed`` line, the load-gate filter, the input's flicker noise and the shaper resistors.
+     - serious
+     - An lvt input at L = 0.35 um and about 210 uA, a longer load, 2 pF on ``vcasn``, an RC low-pass at Mf's gate switched out during hold, and decoupled ``vbf`` and ``vbs``.
+     - ``enc`` at every corner, with its contributors printed.
+   * - R-16
+     - At ss_cold the discri's CMOS hold switches barely conducted near mid-rail, and ``vcm`` could not sink their current, so the signal gate sat 47 mV off ``vcm`` and about 1.5 fC froze at release 3.
+     - serious
+     - FIX_R16
+     - ``wake`` at ss_cold, and the hold bench.
+
+Cases from a second reading of the plan
+---------------------------------------
+
+Three cases were sent in after the plan's review, each worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C-1
+     - The peak compresses with charge, so equal current steps of the trim DAC are unequal in charge, and a trim row read from one gain at one charge hides a step above 0.04 fC or a span below 0.6 fC.
+     - serious
+     - Each code's offset is converted to charge through a simulated peak-versus-charge curve around the threshold, and the DAC is mended as in R-10.
+     - ``trim`` rows at every corner.
+   * - C-2
+     - Gain and walk were judged at 100 nA of leakage only, where the gain is lower than with no leakage.
+     - serious
+     - Gain and walk run a channel at 0 nA beside the one at 100 nA, and the wake bench runs both. Every printed value is judged.
+     - ``gain``, ``walk`` and ``wake`` at every corner.
+   * - C-3
+     - The comparator spans ``vdda`` and ``vddd``, which may sit 0.2 V apart, while every corner sets them equal, so its second stage could leave saturation unseen.
+     - minor
+     - The function and walk benches also run with ``vdda`` and ``vddd`` at 1.9/1.7 V and 1.7/1.9 V, as rows of the project's own configuration.
+     - ``function_vdda_high``, ``function_vddd_high``, ``walk_vdda_high`` and ``walk_vddd_high``.
