@@ -7,7 +7,7 @@ E {}
 C {devices/iopin.sym} -200 -400 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -200 -380 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -200 -360 0 0 {name=p3 lab=bias_en}
-C {devices/ipin.sym} -200 -340 0 0 {name=p4 lab=settle}
+C {devices/ipin.sym} -200 -340 0 0 {name=p4 lab=hold_shp}
 C {devices/ipin.sym} -200 -320 0 0 {name=p5 lab=vbp}
 C {devices/ipin.sym} -200 -300 0 0 {name=p6 lab=vcasn}
 C {devices/ipin.sym} -200 -280 0 0 {name=p7 lab=vsink}
@@ -19,7 +19,7 @@ C {devices/opin.sym} -200 -180 0 0 {name=p12 lab=rep_s1}
 C {devices/opin.sym} -200 -160 0 0 {name=p13 lab=rep_s2}
 C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=Mnandp1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l1 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l2 sig_type=std_logic lab=settle}
+C {devices/lab_pin.sym} 180 100 0 0 {name=l2 sig_type=std_logic lab=hold_shp}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l3 sig_type=std_logic lab=enable_b}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l4 sig_type=std_logic lab=vdda}
 T {enable} 140 150 0 0 0.2 0.2 {}
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 520 130 0 1 {name=l7 sig_type=std_logic lab=enable_b}
 C {devices/lab_pin.sym} 520 100 0 1 {name=l8 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=Mnandn1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 1 {name=l9 sig_type=std_logic lab=enable_b}
-C {devices/lab_pin.sym} 780 100 0 0 {name=l10 sig_type=std_logic lab=settle}
+C {devices/lab_pin.sym} 780 100 0 0 {name=l10 sig_type=std_logic lab=hold_shp}
 C {devices/lab_pin.sym} 820 130 0 1 {name=l11 sig_type=std_logic lab=nand_middle}
 C {devices/lab_pin.sym} 820 100 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=Mnandn2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -80,13 +80,13 @@ C {devices/lab_pin.sym} 1720 330 0 1 {name=l45 sig_type=std_logic lab=pre_source
 C {devices/lab_pin.sym} 1680 360 0 0 {name=l46 sig_type=std_logic lab=enable_b}
 C {devices/lab_pin.sym} 1720 390 0 1 {name=l47 sig_type=std_logic lab=rep_pre}
 C {devices/lab_pin.sym} 1720 360 0 1 {name=l48 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 620 0 0 {name=Mpretop L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 620 0 0 {name=Mpretop L=0.5 W=20 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 590 0 1 {name=l49 sig_type=std_logic lab=rep_pre}
 C {devices/lab_pin.sym} 180 620 0 0 {name=l50 sig_type=std_logic lab=rep_pre}
 C {devices/lab_pin.sym} 220 650 0 1 {name=l51 sig_type=std_logic lab=pre_middle}
 C {devices/lab_pin.sym} 220 620 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {follower density} 140 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 620 0 0 {name=Mprebottom L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {follower density, in the 1 um units of the vfeed stack} 140 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 620 0 0 {name=Mprebottom L=0.5 W=20 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 590 0 1 {name=l53 sig_type=std_logic lab=pre_middle}
 C {devices/lab_pin.sym} 480 620 0 0 {name=l54 sig_type=std_logic lab=pre_middle}
 C {devices/lab_pin.sym} 520 650 0 1 {name=l55 sig_type=std_logic lab=vss}
