@@ -1,7 +1,7 @@
 * detector, test charge and bench sources shared by the benches
 
 * bench currents in uA: threshold near 1 fC at typical, trim reference
-.param ith_ua=4.3
+.param ith_ua=5.0
 .param itrim_ua=2
 
 * 5 pF diode with its leakage drawn out of in
