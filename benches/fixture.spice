@@ -2,7 +2,7 @@
 
 * bench currents in uA: threshold near 1 fC at typical, trim reference
 .param ith_ua=5.0
-.param itrim_ua=2
+.param itrim_ua=3.3
 
 * 5 pF diode with its leakage drawn out of in
 .subckt detector in vss leak=100n

@@ -220,6 +220,23 @@ def trim_figures(baselines, untrimmed, curve, trip=0.0):
     return span, max(steps), thresholds
 
 
+CONFIRMED_CODES = (0, 15, 16, 31)
+
+
+def firing_check(thresholds, firing):
+    """Firing charges against the DC thresholds of the same codes.
+
+    The comparator's own trip point moves every firing charge alike, so the common offset is taken out and the
+    worst departure from it is what the DC table failed to predict.
+    """
+    if missing := [code for code in CONFIRMED_CODES if code not in firing]:
+        raise MeasureError(f"no firing charge for code {', '.join(map(str, missing))}")
+    offsets = {code: firing[code] - thresholds[code] for code in CONFIRMED_CODES}
+    common = sum(offsets.values()) / len(offsets)
+    departure = max(abs(offset - common) for offset in offsets.values())
+    return common, departure
+
+
 # noise budget
 
 def read_noise(path):
@@ -371,9 +388,19 @@ def _trim(folder, arguments):
     curve = read_table(folder / "trim_curve.txt", ["charge", "peak"], 2, False)
     curve = list(zip(curve["charge"], curve["peak"]))
     untrimmed = read_table(folder / "trim_untrimmed.txt", ["baseline"], 1, False)["baseline"][0]
-    span, step, _ = trim_figures(_trim_table(folder / "trim_codes.txt"), untrimmed, curve)
+    span, step, thresholds = trim_figures(_trim_table(folder / "trim_codes.txt"), untrimmed, curve)
     print(f"span_fc = {span:.6f}")
     print(f"step_fc = {step:.6f}")
+
+    # firing searches beside the DC table
+    table = read_table(folder / "trim_firing.txt", ["code", "charge"], 4, False)
+    firing = {round(code): charge for code, charge in zip(table["code"], table["charge"])}
+    common, departure = firing_check(thresholds, firing)
+    for code in CONFIRMED_CODES:
+        print(f"dc_code{code}_fc = {thresholds[code]:.4f}")
+        print(f"firing_code{code}_fc = {firing[code]:.4f}")
+    print(f"firing_offset_fc = {common:.4f}")
+    print(f"firing_departure_fc = {departure:.4f}")
 
     # the same DAC at the fixture's own itrim, which gates nothing
     span, step, _ = trim_figures(_trim_table(folder / "trim_codes_fixed.txt"), untrimmed, curve)

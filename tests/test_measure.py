@@ -407,20 +407,27 @@ def write_codes(path, codes):
     path.write_text("code baseline\n" + "".join(f"{code} {value:.9g}\n" for code, value in codes.items()))
 
 
-def write_trim(folder, steps, fixed_steps):
+def write_trim(folder, steps, fixed_steps, firing="default"):
     codes, untrimmed = trim_table(steps, 0.4 + 15.5 * 0.039)
     write_codes(folder / "trim_codes.txt", codes)
     if fixed_steps is not None:
         write_codes(folder / "trim_codes_fixed.txt", trim_table(fixed_steps)[0])
     (folder / "trim_curve.txt").write_text("charge peak\n" + "".join(f"{charge} {peak}\n" for charge, peak in LINEAR))
     (folder / "trim_untrimmed.txt").write_text(f"baseline\n{untrimmed:.9g}\n")
+    if firing == "default":
+        firing = {code: 0.4 + 0.039 * code + 0.05 for code in measure.CONFIRMED_CODES}
+    if firing is not None:
+        (folder / "trim_firing.txt").write_text("code charge\n" + "".join(f"{code} {charge}\n" for code, charge in firing.items()))
 
 
 def test_trim_command_prints_both_tables(tmp_path, capsys):
     write_trim(tmp_path, [0.039] * 31, [0.035] * 31)
     assert measure.main(["trim", "--dir", str(tmp_path)]) == 0
-    assert printed(capsys.readouterr().out) == {"span_fc": "0.604500", "step_fc": "0.039000",
-                                                "span_fixed_fc": "0.480500", "step_fixed_fc": "0.035000"}
+    figures = printed(capsys.readouterr().out)
+    assert {name: figures[name] for name in ("span_fc", "step_fc", "span_fixed_fc", "step_fixed_fc")} == {
+        "span_fc": "0.604500", "step_fc": "0.039000", "span_fixed_fc": "0.480500", "step_fixed_fc": "0.035000"}
+    assert figures["dc_code31_fc"] == "1.6090" and figures["firing_code31_fc"] == "1.6590"
+    assert figures["firing_offset_fc"] == "0.0500" and figures["firing_departure_fc"] == "0.0000"
 
 
 def test_trim_command_fails_on_a_step_the_wrong_way(tmp_path, capsys):
@@ -496,3 +503,41 @@ def test_enc_refuses_a_budget_that_does_not_add_up(tmp_path, capsys, change):
         (tmp_path / "enc_gain.txt").unlink()
     status, out, rows = run_enc(tmp_path, capsys)
     assert status == 1 and out.startswith("Error:") and not rows
+
+
+# firing confirmation
+
+def test_firing_offset_and_departure():
+    thresholds = [0.4 + 0.04 * code for code in range(32)]
+    firing = {0: 0.43, 15: 1.03, 16: 1.07, 31: 1.67}
+    common, departure = measure.firing_check(thresholds, firing)
+    assert common == pytest.approx(0.03, abs=1e-9)
+    assert departure == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("late", [0, 31])
+def test_firing_departure_is_the_worst_code(late):
+    thresholds = [0.4 + 0.04 * code for code in range(32)]
+    firing = {code: thresholds[code] + 0.02 for code in measure.CONFIRMED_CODES}
+    firing[late] += 0.08
+    common, departure = measure.firing_check(thresholds, firing)
+    assert common == pytest.approx(0.04, abs=1e-9)
+    assert departure == pytest.approx(0.06, abs=1e-9)
+
+
+def test_firing_needs_every_confirmed_code():
+    thresholds = [0.4 + 0.04 * code for code in range(32)]
+    with pytest.raises(MeasureError, match="code 16"):
+        measure.firing_check(thresholds, {0: 0.4, 15: 1.0, 31: 1.64})
+
+
+def test_trim_command_fails_on_a_missed_bracket(tmp_path, capsys):
+    write_trim(tmp_path, [0.039] * 31, [0.035] * 31, {0: 0.45, 15: "nan", 16: 1.07, 31: 1.66})
+    assert measure.main(["trim", "--dir", str(tmp_path)]) == 1
+    assert "not finite" in capsys.readouterr().out
+
+
+def test_trim_command_needs_the_firing_table(tmp_path, capsys):
+    write_trim(tmp_path, [0.039] * 31, [0.035] * 31, None)
+    assert measure.main(["trim", "--dir", str(tmp_path)]) == 1
+    assert "trim_firing.txt does not exist" in capsys.readouterr().out
