@@ -15,7 +15,7 @@ C {devices/ipin.sym} -400 -660 0 0 {name=p8 lab=t4}
 C {devices/opin.sym} -400 -640 0 0 {name=p9 lab=trimp}
 C {devices/opin.sym} -400 -620 0 0 {name=p10 lab=trimn}
 T {reference} 0 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M1 L=8 W=64 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M1[31:0] L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=vss}
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 720 -130 0 1 {name=l5 sig_type=std_logic lab=sink0}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l6 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {unit W=2 L=8 for matching} 770 -120 0 0 0.2 0.2 {}
+T {every bit and the reference are repeated single-finger units, because the models give a multi-finger device a few percent more or less current per finger, which broke the binary weights} 770 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 -300 0 0 {name=M3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 570 -330 0 1 {name=l9 sig_type=std_logic lab=trimp}
 C {devices/lab_pin.sym} 530 -300 0 0 {name=l10 sig_type=std_logic lab=t0}
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=l22 sig_type=std_logic lab=t0}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {bit 1} 1000 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M7 L=8 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M7[1:0] L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=l25 sig_type=std_logic lab=sink1}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l26 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l27 sig_type=std_logic lab=vss}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 980 300 0 0 {name=l42 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {bit 2} 1600 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=M12 L=8 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=M12[3:0] L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -130 0 1 {name=l45 sig_type=std_logic lab=sink2}
 C {devices/lab_pin.sym} 1880 -100 0 0 {name=l46 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 1920 -70 0 1 {name=l47 sig_type=std_logic lab=vss}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 1580 300 0 0 {name=l62 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {bit 3} 2200 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -100 0 0 {name=M17 L=8 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -100 0 0 {name=M17[7:0] L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -130 0 1 {name=l65 sig_type=std_logic lab=sink3}
 C {devices/lab_pin.sym} 2480 -100 0 0 {name=l66 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 2520 -70 0 1 {name=l67 sig_type=std_logic lab=vss}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 2180 300 0 0 {name=l82 sig_type=std_logic lab=t3}
 C {devices/lab_pin.sym} 2220 330 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 300 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {bit 4} 2800 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -100 0 0 {name=M22 L=8 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -100 0 0 {name=M22[15:0] L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 -130 0 1 {name=l85 sig_type=std_logic lab=sink4}
 C {devices/lab_pin.sym} 3080 -100 0 0 {name=l86 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 3120 -70 0 1 {name=l87 sig_type=std_logic lab=vss}
