@@ -41,7 +41,6 @@ let gates = v(xwake.xloops.xdiscri.signal) - v(xwake.xloops.xdiscri.reference)
 let signal_offset = v(xwake.xloops.xdiscri.signal) - v(xref.xloops.xdiscri.signal)
 let vcm_offset = v(xwake.xloops.vcm) - v(xref.xloops.vcm)
 let s2_residue = v(xwake.xloops.s2) - v(xref.xloops.s2)
-let s2_error = abs(s2_residue)
 let frozen = (v(xwake.xloops.dp) - v(xwake.xloops.dn)) - (v(xref.xloops.dp) - v(xref.xloops.dn))
 let dpdn_ref = v(xref.xloops.dp) - v(xref.xloops.dn)
 
@@ -53,10 +52,9 @@ set edge2 = $&edge2
 set edge3 = $&edge3
 set after = $&after
 
-* S2 at release 2 and at release 3; the last time that it lies 3 mV or more from the awake channel
+* S2 at release 2 and at release 3
 meas tran s2_step find s2_residue at=$edge2
 meas tran s2_held find s2_residue at=$edge3
-meas tran s2_last when s2_error=3m fall=last from=$edge2 to=$edge3
 
 * gates during the hold, and the step across release 3
 meas tran gates_worst max_at gates from=$edge2 to=$edge3
@@ -74,7 +72,6 @@ meas tran frozen_end find frozen at=699n
 let volts_per_fc = (peak - base) / 2
 let gain_mv_fc = volts_per_fc * 1000
 let frozen_fc = frozen_end / volts_per_fc
-let release2_needed_ns = (s2_last - edge2) * 1e9
 let s2_step_mv = s2_step * 1000
 let s2_residue_mv = s2_held * 1000
 let gates_peak_mv = gates_peak * 1000
@@ -83,7 +80,7 @@ let gates_held_mv = gates_held * 1000
 let signal_offset_mv = signal_offset_held * 1000
 let vcm_offset_mv = vcm_offset_held * 1000
 let injection_mv = (gates_released - gates_held) * 1000
-print s2_step_mv s2_residue_mv release2_needed_ns
+print s2_step_mv s2_residue_mv
 print gates_peak_mv gates_low_mv gates_held_mv signal_offset_mv vcm_offset_mv injection_mv
 print frozen_fc gain_mv_fc
 .endc
