@@ -11,7 +11,7 @@ CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := slow_cold fast_hot_low slow_passives_low fast_passives_high
 CROSSING_BENCHES := gain loops walk trim sleep power
 
-.PHONY: all netlists rtl sim test unit signoff crossings clean
+.PHONY: all netlists rtl sim test unit signoff crossings layout clean
 
 all: netlists rtl
 
@@ -27,6 +27,15 @@ rtl: $(SEQUENCER)
 $(SEQUENCER): rtl/wake_seq.sv rtl/wake_seq_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s wake_seq_cosim -o $@ rtl/wake_seq_cosim.sv rtl/wake_seq.sv $(SC_HD)/primitives.v $(SC_HD)/sky130_fd_sc_hd.v
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/preamp.gds
+
+build/layout/preamp.gds: layout/preamp.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl </dev/null > build/layout/preamp.log 2>&1 || { tail -20 build/layout/preamp.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/preamp.log; echo "magic wrote no layout"; exit 1; }
 
 # the main job: the whole channel at typical
 sim: all

@@ -137,22 +137,3 @@ C {devices/lab_pin.sym} 820 850 0 1 {name=l77 sig_type=std_logic lab=hold_b}
 C {devices/lab_pin.sym} 780 880 0 0 {name=l78 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 820 910 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 880 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1100 880 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1100 850 0 1 {name=l81 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1100 910 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {wire} 1040 930 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 880 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1400 850 0 1 {name=l83 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 1400 910 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1700 880 0 0 {name=Cw3 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1700 850 0 1 {name=l85 sig_type=std_logic lab=cascode_source}
-C {devices/lab_pin.sym} 1700 910 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 200 1140 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 200 1110 0 1 {name=l87 sig_type=std_logic lab=boost_drain}
-C {devices/lab_pin.sym} 200 1170 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 500 1140 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 500 1110 0 1 {name=l89 sig_type=std_logic lab=boost_sink_drain}
-C {devices/lab_pin.sym} 500 1170 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 800 1140 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 1110 0 1 {name=l91 sig_type=std_logic lab=feed_gate}
-C {devices/lab_pin.sym} 800 1170 0 1 {name=l92 sig_type=std_logic lab=vss}

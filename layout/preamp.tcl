@@ -1,0 +1,520 @@
+# preamplifier core, drawn from the kit's device generators
+# run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/preamp.tcl
+
+# device sizes, w per finger in um
+#          cell          model                         w     l     nf
+set sizes {
+           input         sky130_fd_pr__nfet_01v8_lvt   10    0.35  30
+           cascode       sky130_fd_pr__nfet_01v8_lvt   10    0.5   6
+           load          sky130_fd_pr__pfet_01v8       10    1.5   8
+           bleed         sky130_fd_pr__pfet_01v8_lvt   10    2     4
+           feedback      sky130_fd_pr__pfet_01v8       2     0.5   30
+           sink          sky130_fd_pr__nfet_01v8       0.84  20    30
+           feed_filter   sky130_fd_pr__nfet_01v8       0.5   20    4
+           boost_switch  sky130_fd_pr__nfet_01v8       1     0.15  1
+           sink_switch   sky130_fd_pr__nfet_01v8       1     0.15  1
+           bypass_n      sky130_fd_pr__nfet_01v8       0.42  0.15  1
+           bypass_p      sky130_fd_pr__pfet_01v8       0.42  0.15  1
+           hold          sky130_fd_pr__pfet_01v8       6     0.15  1
+           hold_inv_p    sky130_fd_pr__pfet_01v8       0.84  0.15  1
+           hold_inv_n    sky130_fd_pr__nfet_01v8       0.42  0.15  1
+}
+# mim capacitors, w and l in um
+set caps {
+           cf            7     7
+           cfeed         20    20
+}
+
+set gap 5.0
+set track_pitch 0.9
+set lane_pitch 0.85
+
+# the feedback and sink rows hold nf boost fingers and one unit finger at the end;
+# the input row holds one dummy finger at each end
+foreach {cell model w l nf} $sizes {
+    set device($cell) [list $model $w $l $nf]
+}
+set nf_rows(feedback) [expr {[lindex $device(feedback) 3] + 1}]
+set nf_rows(sink) [expr {[lindex $device(sink) 3] + 1}]
+set nf_rows(input) [expr {[lindex $device(input) 3] + 2}]
+
+snap internal
+proc nm {um} {expr {round($um * 200)}}
+
+file mkdir build/layout
+cd build/layout
+
+# column and gate nets
+
+proc alternate {nf source drain} {
+    set nets {}
+    for {set c 0} {$c <= $nf} {incr c} {
+        lappend nets [expr {$c % 2 ? $drain : $source}]
+    }
+    return $nets
+}
+
+proc repeat {n net} {lrepeat $n $net}
+
+# column nets: even columns source, odd columns drain, the last column on its own
+proc unit_row {nf source drain unit_drain} {
+    set nets [alternate $nf $source $drain]
+    lset nets end $unit_drain
+    return $nets
+}
+
+set nf_in $nf_rows(input)
+set in_columns {}
+for {set c 0} {$c <= $nf_in} {incr c} {
+    lappend in_columns [expr {$c % 2 || $c == 0 || $c == $nf_in ? "vss" : "cascode_source"}]
+}
+set in_gates [concat vss [repeat [expr {$nf_in - 2}] in] vss]
+
+set nets(input)        [list $in_columns $in_gates vss]
+set nf_cas [lindex $device(cascode) 3]
+set nets(cascode)      [list [alternate $nf_cas cascode_source out] [repeat $nf_cas vcasn] vss]
+set nf_load [lindex $device(load) 3]
+set nets(load)         [list [alternate $nf_load vdda out] [repeat $nf_load vbp] vdda]
+set nf_bleed [lindex $device(bleed) 3]
+set nets(bleed)        [list [alternate $nf_bleed vdda cascode_source] [repeat $nf_bleed vbl] vdda]
+set nf_fb $nf_rows(feedback)
+set nets(feedback)     [list [unit_row $nf_fb out boost_drain fb] \
+                            [concat [repeat [expr {$nf_fb - 1}] vfeedb] feed_gate] vdda]
+set nf_sink $nf_rows(sink)
+set nets(sink)         [list [unit_row $nf_sink vss boost_sink_drain fb] \
+                            [concat [repeat [expr {$nf_sink - 1}] vsinkb] vsink] vss]
+set nets(feed_filter)  [list {vfeed - - - feed_gate} {vdda vdda vdda vdda} vss]
+set nets(boost_switch) [list {boost_drain fb} {boost} vss]
+set nets(sink_switch)  [list {boost_sink_drain fb} {boost} vss]
+set nets(bypass_n)     [list {feed_gate vfeed} {hold} vss]
+set nets(bypass_p)     [list {vfeed feed_gate} {hold_b} vdda]
+set nets(hold)         [list {out rep_pre} {hold_b} vdda]
+set nets(hold_inv_p)   [list {vdda hold_b} {hold} vdda]
+set nets(hold_inv_n)   [list {vss hold_b} {hold} vss]
+set cap_nets(cf)       {fb out}
+set cap_nets(cfeed)    {feed_gate vss}
+
+set ports {vdda vss in fb out vfeed vfeedb vbp vbl vcasn vsink vsinkb boost hold rep_pre}
+
+# metal groups of a saved cell
+
+proc read_rects {file} {
+    set rects {}
+    set layer ""
+    set f [open $file]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend rects [list $layer $x1 $y1 $x2 $y2]
+        }
+    }
+    close $f
+    return $rects
+}
+
+proc merge_groups {boxes} {
+    set n [llength $boxes]
+    for {set i 0} {$i < $n} {incr i} {set parent($i) $i}
+    proc find_root {parentName i} {
+        upvar $parentName p
+        while {$p($i) != $i} {set i $p($i)}
+        return $i
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $boxes $i] ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $boxes $j] bx1 by1 bx2 by2
+            if {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2} {
+                set ri [find_root parent $i]
+                set rj [find_root parent $j]
+                if {$ri != $rj} {set parent($ri) $rj}
+            }
+        }
+    }
+    set groups {}
+    for {set i 0} {$i < $n} {incr i} {
+        set r [find_root parent $i]
+        lassign [lindex $boxes $i] x1 y1 x2 y2
+        if {[info exists g($r)]} {
+            lassign $g($r) gx1 gy1 gx2 gy2
+            set g($r) [list [expr {min($gx1,$x1)}] [expr {min($gy1,$y1)}] \
+                           [expr {max($gx2,$x2)}] [expr {max($gy2,$y2)}]]
+        } else {
+            set g($r) [list $x1 $y1 $x2 $y2]
+        }
+    }
+    foreach r [array names g] {lappend groups $g($r)}
+    return $groups
+}
+
+proc layer_boxes {rects layer} {
+    set boxes {}
+    foreach r $rects {
+        if {[lindex $r 0] eq $layer} {lappend boxes [lrange $r 1 end]}
+    }
+    return $boxes
+}
+
+proc outline {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        if {[lindex $r 0] eq "checkpaint"} continue
+        lassign $r - a b c d
+        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc by_x {a b} {expr {[lindex $a 0] - [lindex $b 0]}}
+
+# device generation
+
+proc make_mos {cell model w l nf ring} {
+    set p [sky130::${model}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p $ring 100
+    set generated [magic::gencell_makecell sky130::$model {*}$p]
+    cellname rename $generated preamp_$cell
+    load preamp_$cell
+    save preamp_$cell
+    set rects [read_rects preamp_$cell.mag]
+    set columns {}
+    set others {}
+    foreach g [merge_groups [layer_boxes $rects metal1]] {
+        lassign $g x1 y1 x2 y2
+        if {$y1 < 0 && $y2 > 0} {lappend columns $g} else {lappend others $g}
+    }
+    set others [lsort -integer -index 1 $others]
+    if {$ring eq "viagb"} {
+        set ring_box [lindex $others 0]
+        set others [lrange $others 1 end]
+    } else {
+        set ring_box [lindex $others end]
+        set others [lrange $others 0 end-1]
+    }
+    set top {}
+    set bottom {}
+    foreach g $others {
+        if {[lindex $g 1] > 0} {lappend top $g} else {lappend bottom $g}
+    }
+    # the pad row away from the guard ring contact carries the lanes
+    if {$ring eq "viagb"} {
+        set pads $top
+        set spare $bottom
+        set away 1
+    } else {
+        set pads $bottom
+        set spare $top
+        set away -1
+    }
+    return [list outline [outline $rects] columns [lsort -command by_x $columns] \
+                pads [lsort -command by_x $pads] spare [lsort -command by_x $spare] \
+                away $away ring $ring_box]
+}
+
+proc make_mim {cell w l} {
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $w
+    dict set p l $l
+    set generated [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$p]
+    cellname rename $generated preamp_$cell
+    load preamp_$cell
+    save preamp_$cell
+    set rects [read_rects preamp_$cell.mag]
+    set plates [lsort -integer -index 0 [merge_groups [layer_boxes $rects metal4]]]
+    # the wider metal4 group is the top plate, the strip at the side reaches the bottom plate
+    set widths {}
+    foreach g $plates {lappend widths [expr {[lindex $g 2] - [lindex $g 0]}]}
+    if {[lindex $widths 0] > [lindex $widths 1]} {
+        lassign $plates top bottom
+    } else {
+        lassign $plates bottom top
+    }
+    return [list outline [outline $rects] top $top bottom $bottom]
+}
+
+cellname create preamp
+
+foreach cell [array names device] {
+    lassign $device($cell) model w l nf
+    if {[info exists nf_rows($cell)]} {set nf $nf_rows($cell)}
+    set ring [expr {$cell eq "sink" ? "viagt" : "viagb"}]
+    set shape($cell) [make_mos $cell $model $w $l $nf $ring]
+}
+foreach {cell w l} $caps {
+    set shape($cell) [make_mim $cell $w $l]
+}
+
+# floorplan: the unit rows and the input pair in the upper row, the sink row under the channel
+
+set upper {hold_inv_n hold_inv_p hold bypass_n bypass_p feed_filter cfeed \
+           boost_switch feedback cf sink_switch load bleed cascode input}
+set lower {sink}
+
+set all_nets [lsort -unique [concat $ports cascode_source boost_drain boost_sink_drain feed_gate hold_b]]
+set channel [nm [expr {2.0 + [llength $all_nets] * $track_pitch}]]
+
+load preamp
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell preamp_$cell child 0 0 parent $x $y
+    identify $cell
+}
+
+set x 0
+foreach cell $upper {
+    lassign [dict get $shape($cell) outline] x1 y1 x2 y2
+    set origin_x [expr {$x - $x1}]
+    set origin_y [expr {$channel - $y1}]
+    set origin($cell) [list $origin_x $origin_y]
+    place $cell $origin_x $origin_y
+    set x [expr {$x + ($x2 - $x1) + [nm $gap]}]
+}
+set upper_width $x
+lassign [dict get $shape(sink) outline] x1 y1 x2 y2
+set origin(sink) [list [expr {-$x1}] [expr {-$y2}]]
+place sink [expr {-$x1}] [expr {-$y2}]
+
+# painting helpers
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+# via1 pads: long side along the metal that they land on
+proc via1 {x y {along x}} {
+    if {$along eq "x"} {set dx 32; set dy 26} else {set dx 26; set dy 32}
+    rect metal1 [expr {$x-$dx}] [expr {$y-$dy}] [expr {$x+$dx}] [expr {$y+$dy}]
+    rect metal2 [expr {$x-$dx}] [expr {$y-$dy}] [expr {$x+$dx}] [expr {$y+$dy}]
+    rect via1 [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x-50}] [expr {$y-40}] [expr {$x+50}] [expr {$y+40}]
+    rect metal3 [expr {$x-50}] [expr {$y-50}] [expr {$x+50}] [expr {$y+50}]
+    rect via2 [expr {$x-40}] [expr {$y-40}] [expr {$x+40}] [expr {$y+40}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x-50}] [expr {$y-50}] [expr {$x+50}] [expr {$y+50}]
+    rect metal4 [expr {$x-46}] [expr {$y-46}] [expr {$x+46}] [expr {$y+46}]
+    rect via3 [expr {$x-40}] [expr {$y-40}] [expr {$x+40}] [expr {$y+40}]
+}
+
+# every terminal asks for a lane: a metal3 vertical from its own metal down or up to its net's track
+set requests {}
+proc request {net layer y xlo xhi {anchor ""}} {
+    global requests
+    lappend requests [list $net $layer $y $xlo $xhi $anchor]
+}
+
+proc shift {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x1+$dx}] [expr {$y1+$dy}] [expr {$x2+$dx}] [expr {$y2+$dy}]
+}
+
+# transistor straps
+
+foreach cell [concat $upper $lower] {
+    if {![info exists nets($cell)]} continue
+    lassign $origin($cell) ox oy
+    lassign $nets($cell) column_nets gate_nets bulk
+    set columns [dict get $shape($cell) columns]
+    set pads [dict get $shape($cell) pads]
+    if {[llength $columns] != [llength $column_nets]} {
+        error "$cell: [llength $columns] columns against [llength $column_nets] nets"
+    }
+    if {[llength $pads] != [llength $gate_nets]} {
+        error "$cell: [llength $pads] gate pads against [llength $gate_nets] nets"
+    }
+
+    # source straps low in the diffusion, drain straps high
+    set half [expr {([lindex $columns 0 3] - [lindex $columns 0 1]) / 2}]
+    set reach [expr {$half - 32}]
+    set last [expr {[llength $columns] - 1}]
+    set strap_nets {}
+    foreach net $column_nets {
+        if {$net ne "-" && [lsearch $strap_nets $net] < 0} {lappend strap_nets $net}
+    }
+    # nets on several columns take the two levels in turn, a lone column keeps its parity
+    set level 0
+    foreach net $strap_nets {
+        if {[llength [lsearch -all $column_nets $net]] > 1} {
+            set side [expr {$level % 2}]
+            incr level
+        } else {
+            set side [expr {[lsearch $column_nets $net] % 2}]
+        }
+        set y [expr {$oy + ($side ? $reach : -$reach)}]
+        set xs {}
+        set outer ""
+        for {set c 0} {$c <= $last} {incr c} {
+            if {[lindex $column_nets $c] ne $net} continue
+            lassign [shift [lindex $columns $c] $ox $oy] x1 y1 x2 y2
+            set xc [expr {($x1 + $x2) / 2}]
+            lappend xs $xc
+            via1 $xc $y y
+            if {$c == 0} {set outer left}
+            if {$c == $last} {set outer right}
+        }
+        set xlo [lindex $xs 0]
+        set xhi [lindex $xs end]
+        if {[llength $xs] > 1} {
+            rect metal2 [expr {$xlo-26}] [expr {$y-26}] [expr {$xhi+26}] [expr {$y+26}]
+            request $net metal2 $y [expr {$xlo+60}] [expr {$xhi-60}]
+        } elseif {$outer eq "left"} {
+            request $net metal2 $y [expr {$xlo-[nm 1.3]}] [expr {$xlo-[nm 0.65]}] $xlo
+        } elseif {$outer eq "right"} {
+            request $net metal2 $y [expr {$xhi+[nm 0.65]}] [expr {$xhi+[nm 1.3]}] $xhi
+        } else {
+            error "$cell: inner column of $net alone"
+        }
+    }
+
+    # gate pads of one net joined in metal1 on both rows, a lone pad widened to the minimum area
+    set away [dict get $shape($cell) away]
+    set start 0
+    set count [llength $gate_nets]
+    while {$start < $count} {
+        set net [lindex $gate_nets $start]
+        set end $start
+        while {$end + 1 < $count && [lindex $gate_nets [expr {$end+1}]] eq $net} {incr end}
+        foreach row {spare pads} {
+            set row_pads [dict get $shape($cell) $row]
+            lassign [shift [lindex $row_pads $start] $ox $oy] x1 y1 x2 y2
+            lassign [shift [lindex $row_pads $end] $ox $oy] - - x2 -
+            set xc [expr {($x1 + $x2) / 2}]
+            if {$x2 - $x1 < 80} {
+                rect metal1 [expr {$xc-40}] $y1 [expr {$xc+40}] $y2
+            } else {
+                rect metal1 $x1 $y1 $x2 $y2
+            }
+        }
+        set y [expr {($y1 + $y2) / 2}]
+        if {$start == $end} {
+            request $net gate $y $xc $xc $away
+        } else {
+            request $net gate $y [expr {$x1+40}] [expr {$x2-40}] $away
+        }
+        set start [expr {$end + 1}]
+    }
+
+    # guard ring
+    lassign [shift [dict get $shape($cell) ring] $ox $oy] x1 y1 x2 y2
+    request $bulk metal1 [expr {($y1 + $y2) / 2}] [expr {$x1-[nm 1.5]}] [expr {$x2+[nm 1.5]}] [list $x1 $x2]
+}
+
+# capacitor plates: the top plate leaves to the left, the bottom plate contact to the right
+foreach {cell w l} $caps {
+    lassign $origin($cell) ox oy
+    lassign $cap_nets($cell) top_net bottom_net
+    lassign [shift [dict get $shape($cell) outline] $ox $oy] cx1 cy1 cx2 cy2
+    set blocked($cell) [list [expr {$cx1 - [nm 1.5]}] [expr {$cx2 + [nm 1.5]}]]
+    lassign [shift [dict get $shape($cell) top] $ox $oy] x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2}]
+    request $top_net metal4 $y [expr {$cx1-[nm 2.6]}] [expr {$cx1-[nm 1.8]}] $x1
+    lassign [shift [dict get $shape($cell) bottom] $ox $oy] x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2}]
+    request $bottom_net metal4 $y [expr {$cx2+[nm 1.8]}] [expr {$cx2+[nm 2.6]}] $x2
+}
+
+# tracks in the channel, one per net
+
+set index 0
+foreach net $all_nets {
+    set track($net) [expr {[nm 1.0] + $index * [nm $track_pitch]}]
+    incr index
+}
+
+# lanes: the narrowest choices first, each lane at least lane_pitch from any other
+set lanes {}
+proc lane_free {x} {
+    global lanes blocked lane_pitch
+    foreach other $lanes {
+        if {abs($other - $x) < [nm $lane_pitch]} {return 0}
+    }
+    foreach cell [array names blocked] {
+        lassign $blocked($cell) b1 b2
+        if {$x > $b1 - 50 && $x < $b2 + 50} {return 0}
+    }
+    return 1
+}
+
+proc pick_lane {xlo xhi} {
+    set middle [expr {($xlo + $xhi) / 2}]
+    set span [expr {($xhi - $xlo) / 2}]
+    for {set d 0} {$d <= $span} {incr d 5} {
+        foreach x [list [expr {$middle - $d}] [expr {$middle + $d}]] {
+            if {$x >= $xlo && $x <= $xhi && [lane_free $x]} {return $x}
+        }
+    }
+    return ""
+}
+
+proc by_span {a b} {
+    expr {([lindex $a 4] - [lindex $a 3]) - ([lindex $b 4] - [lindex $b 3])}
+}
+
+foreach req [lsort -command by_span $requests] {
+    lassign $req net layer y xlo xhi anchor
+    set x [pick_lane $xlo $xhi]
+    if {$x eq ""} {error "no lane for $net at $y between $xlo and $xhi, lanes [lsort -integer $lanes]"}
+    lappend lanes $x
+    switch $layer {
+        gate {
+            # via2 stands off the pad, clear of the drain strap's via2 pads
+            set y2 [expr {$y + $anchor * 70}]
+            via1 $x $y x
+            rect metal2 [expr {$x-32}] $y [expr {$x+32}] $y2
+            via2 $x $y2
+            set y $y2
+        }
+        metal1 {
+            if {$anchor ne ""} {
+                lassign $anchor a1 a2
+                if {$x < $a1 + 40} {rect metal1 [expr {$x-32}] [expr {$y-23}] $a1 [expr {$y+23}]}
+                if {$x > $a2 - 40} {rect metal1 $a2 [expr {$y-23}] [expr {$x+32}] [expr {$y+23}]}
+            }
+            via1 $x $y x
+            via2 $x $y
+        }
+        metal2 {
+            if {$anchor ne ""} {rect metal2 $anchor [expr {$y-26}] $x [expr {$y+26}]}
+            via2 $x $y
+        }
+        metal4 {
+            rect metal4 $anchor [expr {$y-46}] $x [expr {$y+46}]
+            via3 $x $y
+        }
+    }
+    set yt $track($net)
+    rect metal3 [expr {$x-30}] $y [expr {$x+30}] $yt
+    via3 $x $yt
+    lappend net_lanes($net) $x
+}
+
+# tracks and port labels
+
+foreach net $all_nets {
+    set xs [lsort -integer $net_lanes($net)]
+    set yt $track($net)
+    set x1 [expr {[lindex $xs 0] - [nm 1.0]}]
+    set x2 [expr {[lindex $xs end] + 60}]
+    rect metal4 $x1 [expr {$yt-46}] $x2 [expr {$yt+46}]
+    if {[lsearch $ports $net] >= 0} {
+        box values [expr {$x1+60}] $yt [expr {$x1+60}] $yt
+        label $net c metal4
+        port make [expr {[lsearch $ports $net] + 1}]
+    }
+}
+
+select top cell
+save preamp
+gds write preamp.gds
+puts "preamp: [llength $requests] lanes, [llength $all_nets] tracks"
+quit -noprompt
