@@ -30,7 +30,14 @@ $(SEQUENCER): rtl/wake_seq.sv rtl/wake_seq_cosim.sv
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/preamp.gds
+LEAVES := $(filter-out preamp,$(CELLS))
+
+layout: build/layout/preamp.gds build/layout/leaves.spice
+
+# the other leaves as plain subcircuits, so that the preamplifier's own benches hold no cell without a layout
+build/layout/leaves.spice: $(LEAVES:%=build/xschem/%.spice)
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
 
 build/layout/preamp.gds: layout/preamp.tcl
 	@mkdir -p $(@D)
