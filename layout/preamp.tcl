@@ -501,6 +501,10 @@ foreach req [lsort -command by_span $requests] {
 # tracks and port labels
 
 foreach net $all_nets {
+    if {![info exists net_lanes($net)]} {
+        puts "warning: $net reaches no terminal, so it gets no track or label"
+        continue
+    }
     set xs [lsort -integer $net_lanes($net)]
     set yt $track($net)
     set x1 [expr {[lindex $xs 0] - [nm 1.0]}]
