@@ -41,6 +41,7 @@ build/layout/leaves.spice: $(LEAVES:%=build/xschem/%.spice)
 
 build/layout/preamp.gds: layout/preamp.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl </dev/null > build/layout/preamp.log 2>&1 || { tail -20 build/layout/preamp.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/preamp.log; echo "magic wrote no layout"; exit 1; }
 

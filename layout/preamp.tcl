@@ -29,13 +29,16 @@ set gap 5.0
 set track_pitch 0.9
 set lane_pitch 0.85
 
-# the feedback and sink rows hold nf boost fingers and one unit finger at the end;
-# the input row holds one dummy finger at each end
 foreach {cell model w l nf} $sizes {
     set device($cell) [list $model $w $l $nf]
 }
-set nf_rows(feedback) [expr {[lindex $device(feedback) 3] + 1}]
-set nf_rows(sink) [expr {[lindex $device(sink) 3] + 1}]
+
+# the feedback row ends in a dummy at each side, the sink row in its unit finger;
+# the input row holds a dummy finger at each end
+set ends(feedback) 1
+set ends(sink) 0
+set nf_rows(feedback) [expr {[lindex $device(feedback) 3] + 1 + 2 * $ends(feedback)}]
+set nf_rows(sink) [expr {[lindex $device(sink) 3] + 1 + 2 * $ends(sink)}]
 set nf_rows(input) [expr {[lindex $device(input) 3] + 2}]
 
 snap internal
@@ -56,11 +59,27 @@ proc alternate {nf source drain} {
 
 proc repeat {n net} {lrepeat $n $net}
 
-# column nets: even columns source, odd columns drain, the last column on its own
-proc unit_row {nf source drain unit_drain} {
-    set nets [alternate $nf $source $drain]
-    lset nets end $unit_drain
-    return $nets
+proc plain {cell source gate drain bulk} {
+    set nf [lindex $::device($cell) 3]
+    list [alternate $nf $source $drain] [repeat $nf $gate] $bulk
+}
+
+# the boost fingers share their sources with the unit finger, whose drain column is
+# its own; an end dummy has every terminal but its body on the net beside it, so the
+# comparison drops it, and none stands beside the sink's unit finger, whose long gate
+# would load fb
+proc unit_row {cell source boost_gate boost_drain unit_gate unit_drain bulk} {
+    set units [lindex $::device($cell) 3]
+    set dummy $::ends($cell)
+    if {$units % 2} {error "$cell: the unit finger needs an even number of boost fingers"}
+    set columns [lrepeat $dummy $source]
+    for {set c 0} {$c <= $units} {incr c} {
+        lappend columns [expr {$c % 2 ? $boost_drain : $source}]
+    }
+    lappend columns {*}[lrepeat [expr {1 + $dummy}] $unit_drain]
+    set gates [concat [lrepeat $dummy $source] [repeat $units $boost_gate] $unit_gate \
+                   [lrepeat $dummy $unit_drain]]
+    list $columns $gates $bulk
 }
 
 set nf_in $nf_rows(input)
@@ -71,18 +90,11 @@ for {set c 0} {$c <= $nf_in} {incr c} {
 set in_gates [concat vss [repeat [expr {$nf_in - 2}] in] vss]
 
 set nets(input)        [list $in_columns $in_gates vss]
-set nf_cas [lindex $device(cascode) 3]
-set nets(cascode)      [list [alternate $nf_cas cascode_source out] [repeat $nf_cas vcasn] vss]
-set nf_load [lindex $device(load) 3]
-set nets(load)         [list [alternate $nf_load vdda out] [repeat $nf_load vbp] vdda]
-set nf_bleed [lindex $device(bleed) 3]
-set nets(bleed)        [list [alternate $nf_bleed vdda cascode_source] [repeat $nf_bleed vbl] vdda]
-set nf_fb $nf_rows(feedback)
-set nets(feedback)     [list [unit_row $nf_fb out boost_drain fb] \
-                            [concat [repeat [expr {$nf_fb - 1}] vfeedb] feed_gate] vdda]
-set nf_sink $nf_rows(sink)
-set nets(sink)         [list [unit_row $nf_sink vss boost_sink_drain fb] \
-                            [concat [repeat [expr {$nf_sink - 1}] vsinkb] vsink] vss]
+set nets(cascode)      [plain cascode cascode_source vcasn out vss]
+set nets(load)         [plain load vdda vbp out vdda]
+set nets(bleed)        [plain bleed vdda vbl cascode_source vdda]
+set nets(feedback)     [unit_row feedback out vfeedb boost_drain feed_gate fb vdda]
+set nets(sink)         [unit_row sink vss vsinkb boost_sink_drain vsink fb vss]
 set nets(feed_filter)  [list {vfeed - - - feed_gate} {vdda vdda vdda vdda} vss]
 set nets(boost_switch) [list {boost_drain fb} {boost} vss]
 set nets(sink_switch)  [list {boost_sink_drain fb} {boost} vss]
@@ -272,6 +284,7 @@ foreach cell $upper {
     set origin_y [expr {$channel - $y1}]
     set origin($cell) [list $origin_x $origin_y]
     place $cell $origin_x $origin_y
+    puts "placed $cell at [expr {$origin_x/200.0}] [expr {$origin_y/200.0}] size [expr {($x2-$x1)/200.0}] x [expr {($y2-$y1)/200.0}]"
     set x [expr {$x + ($x2 - $x1) + [nm $gap]}]
 }
 set upper_width $x
@@ -334,6 +347,7 @@ foreach cell [concat $upper $lower] {
     }
 
     # source straps low in the diffusion, drain straps high
+    array unset strap
     set half [expr {([lindex $columns 0 3] - [lindex $columns 0 1]) / 2}]
     set reach [expr {$half - 32}]
     set last [expr {[llength $columns] - 1}]
@@ -364,8 +378,9 @@ foreach cell [concat $upper $lower] {
         }
         set xlo [lindex $xs 0]
         set xhi [lindex $xs end]
+        set strap($net) [list $y $xlo $xhi]
         if {[llength $xs] > 1} {
-            rect metal2 [expr {$xlo-26}] [expr {$y-26}] [expr {$xhi+26}] [expr {$y+26}]
+            rect metal2 [expr {$xlo-26}] [expr {$y-32}] [expr {$xhi+26}] [expr {$y+32}]
             request $net metal2 $y [expr {$xlo+60}] [expr {$xhi-60}]
         } elseif {$outer eq "left"} {
             request $net metal2 $y [expr {$xlo-[nm 1.3]}] [expr {$xlo-[nm 0.65]}] $xlo
@@ -396,7 +411,30 @@ foreach cell [concat $upper $lower] {
             }
         }
         set y [expr {($y1 + $y2) / 2}]
-        if {$start == $end} {
+        if {$net eq $bulk} {
+            # dummy gates reach the guard ring straight from the pad row beside it
+            lassign [shift [lindex [dict get $shape($cell) spare] $start] $ox $oy] p1 q1 p2 q2
+            lassign [shift [lindex [dict get $shape($cell) spare] $end] $ox $oy] - - p2 -
+            lassign [shift [dict get $shape($cell) ring] $ox $oy] - r1 - r2
+            if {$away > 0} {
+                rect metal1 $p1 $r2 $p2 $q1
+            } else {
+                rect metal1 $p1 $q2 $p2 $r1
+            }
+        } elseif {[info exists strap($net)]} {
+            # a dummy with its gate on the columns beside it: the spare pad drops onto their strap
+            lassign [shift [lindex [dict get $shape($cell) spare] $start] $ox $oy] p1 q1 p2 q2
+            lassign $strap($net) sy sx1 sx2
+            set px [expr {($p1 + $p2) / 2}]
+            set py [expr {($q1 + $q2) / 2}]
+            if {$px < $sx1 || $px > $sx2 || ($sy - $oy) * $away > 0} {
+                error "$cell: the gate on $net is not beside its strap"
+            }
+            lassign [shift [lindex $columns $start] $ox $oy] c1 - - -
+            lassign [shift [lindex $columns [expr {$start + 1}]] $ox $oy] - - c2 -
+            via1 $px $py x
+            rect metal2 [expr {$c1-3}] $py [expr {$c2+3}] $sy
+        } elseif {$start == $end} {
             request $net gate $y $xc $xc $away
         } else {
             request $net gate $y [expr {$x1+40}] [expr {$x2-40}] $away
