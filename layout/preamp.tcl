@@ -260,10 +260,11 @@ foreach {cell w l} $caps {
     set shape($cell) [make_mim $cell $w $l]
 }
 
-# floorplan: the unit rows and the input pair in the upper row, the sink row under the channel
+# floorplan: the upper row runs from the feed filter through the signal path to the
+# feedback devices, which end above the sink row's unit finger
 
-set upper {hold_inv_n hold_inv_p hold bypass_n bypass_p feed_filter cfeed \
-           boost_switch feedback cf sink_switch load bleed cascode input}
+set upper {hold_inv_n hold_inv_p bypass_n bypass_p feed_filter cfeed \
+           input bleed cascode load hold cf feedback boost_switch sink_switch}
 set lower {sink}
 
 set all_nets [lsort -unique [concat $ports cascode_source boost_drain boost_sink_drain feed_gate hold_b]]
@@ -277,7 +278,13 @@ proc place {cell x y} {
     identify $cell
 }
 
-set x 0
+set width 0
+foreach cell $upper {
+    lassign [dict get $shape($cell) outline] x1 y1 x2 y2
+    set width [expr {$width + ($x2 - $x1) + [nm $gap]}]
+}
+lassign [dict get $shape(sink) outline] x1 y1 x2 y2
+set x [expr {$x2 - $x1 + [nm $gap] - $width}]
 foreach cell $upper {
     lassign [dict get $shape($cell) outline] x1 y1 x2 y2
     set origin_x [expr {$x - $x1}]
@@ -287,7 +294,6 @@ foreach cell $upper {
     puts "placed $cell at [expr {$origin_x/200.0}] [expr {$origin_y/200.0}] size [expr {($x2-$x1)/200.0}] x [expr {($y2-$y1)/200.0}]"
     set x [expr {$x + ($x2 - $x1) + [nm $gap]}]
 }
-set upper_width $x
 lassign [dict get $shape(sink) outline] x1 y1 x2 y2
 set origin(sink) [list [expr {-$x1}] [expr {-$y2}]]
 place sink [expr {-$x1}] [expr {-$y2}]
@@ -383,9 +389,9 @@ foreach cell [concat $upper $lower] {
             rect metal2 [expr {$xlo-26}] [expr {$y-32}] [expr {$xhi+26}] [expr {$y+32}]
             request $net metal2 $y [expr {$xlo+60}] [expr {$xhi-60}]
         } elseif {$outer eq "left"} {
-            request $net metal2 $y [expr {$xlo-[nm 1.3]}] [expr {$xlo-[nm 0.65]}] $xlo
+            request $net metal2 $y [expr {$xlo-[nm 2.5]}] [expr {$xlo-[nm 0.65]}] $xlo
         } elseif {$outer eq "right"} {
-            request $net metal2 $y [expr {$xhi+[nm 0.65]}] [expr {$xhi+[nm 1.3]}] $xhi
+            request $net metal2 $y [expr {$xhi+[nm 0.65]}] [expr {$xhi+[nm 2.5]}] $xhi
         } else {
             error "$cell: inner column of $net alone"
         }
@@ -469,12 +475,13 @@ foreach net $all_nets {
     incr index
 }
 
-# lanes: the narrowest choices first, each lane at least lane_pitch from any other
+# lanes: the narrowest choices first, each lane at least lane_pitch from any other that it runs beside
 set lanes {}
-proc lane_free {x} {
+proc lane_free {x low high} {
     global lanes blocked lane_pitch
     foreach other $lanes {
-        if {abs($other - $x) < [nm $lane_pitch]} {return 0}
+        lassign $other ox olow ohigh
+        if {abs($ox - $x) < [nm $lane_pitch] && $low < $ohigh + 120 && $olow < $high + 120} {return 0}
     }
     foreach cell [array names blocked] {
         lassign $blocked($cell) b1 b2
@@ -483,12 +490,12 @@ proc lane_free {x} {
     return 1
 }
 
-proc pick_lane {xlo xhi} {
+proc pick_lane {xlo xhi low high} {
     set middle [expr {($xlo + $xhi) / 2}]
     set span [expr {($xhi - $xlo) / 2}]
     for {set d 0} {$d <= $span} {incr d 5} {
         foreach x [list [expr {$middle - $d}] [expr {$middle + $d}]] {
-            if {$x >= $xlo && $x <= $xhi && [lane_free $x]} {return $x}
+            if {$x >= $xlo && $x <= $xhi && [lane_free $x $low $high]} {return $x}
         }
     }
     return ""
@@ -500,9 +507,13 @@ proc by_span {a b} {
 
 foreach req [lsort -command by_span $requests] {
     lassign $req net layer y xlo xhi anchor
-    set x [pick_lane $xlo $xhi]
-    if {$x eq ""} {error "no lane for $net at $y between $xlo and $xhi, lanes [lsort -integer $lanes]"}
-    lappend lanes $x
+    set yt $track($net)
+    set reach_y [expr {$layer eq "gate" ? $y + $anchor * 70 : $y}]
+    set low [expr {min($reach_y, $yt)}]
+    set high [expr {max($reach_y, $yt)}]
+    set x [pick_lane $xlo $xhi $low $high]
+    if {$x eq ""} {error "no lane for $net at $y between $xlo and $xhi"}
+    lappend lanes [list $x $low $high]
     switch $layer {
         gate {
             # via2 stands off the pad, clear of the drain strap's via2 pads
@@ -530,7 +541,6 @@ foreach req [lsort -command by_span $requests] {
             via3 $x $y
         }
     }
-    set yt $track($net)
     rect metal3 [expr {$x-30}] $y [expr {$x+30}] $yt
     via3 $x $yt
     lappend net_lanes($net) $x
