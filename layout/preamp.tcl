@@ -1,7 +1,8 @@
 # preamplifier core, drawn from the kit's device generators
 # run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/preamp.tcl
 
-# device sizes, w per finger in um
+# device sizes, w per finger in um; the feedback and sink rows add one unit finger
+# of the same size (Mf and Msink) to their nf boost fingers
 #          cell          model                         w     l     nf
 set sizes {
            input         sky130_fd_pr__nfet_01v8_lvt   10    0.35  30
@@ -291,7 +292,8 @@ foreach cell $upper {
     set origin_y [expr {$channel - $y1}]
     set origin($cell) [list $origin_x $origin_y]
     place $cell $origin_x $origin_y
-    puts "placed $cell at [expr {$origin_x/200.0}] [expr {$origin_y/200.0}] size [expr {($x2-$x1)/200.0}] x [expr {($y2-$y1)/200.0}]"
+    puts [format "%-13s at %7.2f %6.2f um, %6.2f x %5.2f um" $cell [expr {$origin_x / 200.0}] \
+              [expr {$origin_y / 200.0}] [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
     set x [expr {$x + ($x2 - $x1) + [nm $gap]}]
 }
 lassign [dict get $shape(sink) outline] x1 y1 x2 y2

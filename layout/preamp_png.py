@@ -1,13 +1,14 @@
-"""Render build/layout/preamp.gds to doc/preamp_layout.png with the kit's layer colours."""
+"""Render build/layout/preamp.gds to doc/ with the kit's layer colours: the whole cell,
+and the upper row with the channel at a readable scale."""
 
 import os
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 gds = os.path.join(root, "build", "layout", "preamp.gds")
-png = os.path.join(root, "doc", "preamp_layout.png")
 colours = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 if not os.path.exists(gds):
@@ -16,15 +17,21 @@ if not os.path.exists(gds):
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
 view.load_layout(gds)
 view.load_layer_props(colours)
 view.max_hier()
-view.zoom_fit()
-
-# the cell is long and flat, so the image keeps its aspect ratio
 box = view.active_cellview().cell.dbbox()
-width = 1800
-height = max(200, int(width * box.height() / box.width()) + 40)
-view.save_image(png, width, height)
-print(f"{png}: {width} x {height} px, cell {box.width():.1f} x {box.height():.1f} um")
+
+
+def save(name, area, width):
+    height = max(200, round(width * area.height() / area.width()))
+    view.zoom_box(area)
+    view.save_image(os.path.join(root, "doc", name), width, height)
+    print(f"doc/{name}: {width} x {height} px, {area.width():.1f} x {area.height():.1f} um")
+
+
+save("preamp_layout.png", box.enlarged(2, 2), 1800)
+
+# the upper row spans the right half of the cell, above the sink row
+detail = db.DBox(box.right - 330, box.bottom - 2, box.right + 2, box.top + 2)
+save("preamp_layout_detail.png", detail, 1800)

@@ -1,0 +1,88 @@
+Preamplifier layout
+===================
+
+The preamplifier cell (``preamp``) is drawn by ``layout/preamp.tcl``, a Magic script that places the kit's generated devices and wires them. ``make layout`` runs it and writes ``build/layout/preamp.gds`` and the ``.mag`` views beside it. It holds every device of the preamplifier schematic: the input device, the cascode, the load and the bleed source, Cf, Mf with its boost fingers, the sink and the boost sink, their series switches, the filter at the gate of Mf with its capacitor and bypass pair, the hold switch and its inverter.
+
+.. image:: preamp_layout.png
+
+.. image:: preamp_layout_detail.png
+
+Both images are made from the GDS by ``$PYTHON_EXE layout/preamp_png.py``. The second one shows the upper row and the channel.
+
+Floorplan
+---------
+
+The cell is 631.6 um by 43.3 um, set by the sink row. It has two rows of devices with a routing channel between them.
+
+The lower row is the sink row alone: 31 nfet_01v8 fingers of W = 0.84 um and L = 20 um in one diffusion, 30 for the boost sink and the last one for the sink. The upper row runs from the hold inverter and the filter bypass pair, through the Mf gate filter and its capacitor Cfeed, to the signal path (input device, bleed, cascode, load, hold switch, Cf) and ends with the feedback row and the two boost switches. That end lies above the sink's own finger, so ``fb`` and ``out`` stay short.
+
+Every device is strapped in its own first and second metal: sources low in the diffusion, drains high, gate pads joined in first metal on both rows of pads. Each terminal then drops a third-metal lane to its net's fourth-metal track in the channel, one track per net. Lanes that run beside each other are kept 0.85 um apart, and none runs within 1.5 um of a MIM capacitor's bottom plate. Every port is labelled on its track, in the schematic's port order. The four filter devices share one diffusion, so their inner nodes (``feed1`` to ``feed3``) are diffusion only.
+
+Matching
+--------
+
+The input device has one dummy finger at each end of its diffusion, with gate, source and drain on ``vss``. The feedback row is one diffusion of 33 pfet_01v8 fingers of W = 2 um and L = 0.5 um: a dummy, the 30 boost fingers, Mf and a dummy. Mf shares its source column with the boost fingers, and its drain column (``fb``) is its own. It cannot sit at the centre of a shared diffusion, because a boost finger beside it would share the ``fb`` column. Each end dummy has its gate, source and drain on the net beside it (``out`` or ``fb``), so LVS drops it.
+
+The sink row has no dummy beside the sink's finger. A shorted dummy there would put about 0.14 pF of L = 20 um gate on ``fb``, which is the input node. Its long gates make the row less sensitive to the edge.
+
+Device sizes
+------------
+
+The sizes are set once, in the ``sizes`` table at the top of ``layout/preamp.tcl``, where w is the width of one finger. A size change in the schematic is a one-line edit there.
+
+=============  =====================  ===============================  ===========  ========  =======
+cell           schematic              model                            w (um)       L (um)    fingers
+=============  =====================  ===============================  ===========  ========  =======
+input          Min                    nfet_01v8_lvt                    10           0.35      30 + 2 dummies
+cascode        Mcas                   nfet_01v8_lvt                    10           0.5       6
+load           Mload                  pfet_01v8                        10           1.5       8
+bleed          Mbleed                 pfet_01v8_lvt                    10           2         4
+feedback       Mfboost, Mf            pfet_01v8                        2            0.5       30 + 1 + 2 dummies
+sink           Msinkboost, Msink      nfet_01v8                        0.84         20        30 + 1
+feed_filter    Mfeed1 to Mfeed4       nfet_01v8                        0.5          20        4
+boost_switch   Mfboostsw              nfet_01v8                        1            0.15      1
+sink_switch    Msinkboostsw           nfet_01v8                        1            0.15      1
+bypass_n       Mfeedbypassn           nfet_01v8                        0.42         0.15      1
+bypass_p       Mfeedbypassp           pfet_01v8                        0.42         0.15      1
+hold           Mhold                  pfet_01v8                        6            0.15      1
+hold_inv_p     Mholdinvp              pfet_01v8                        0.84         0.15      1
+hold_inv_n     Mholdinvn              nfet_01v8                        0.42         0.15      1
+cf             Cf                     cap_mim_m3_1                     7            7         1
+cfeed          Cfeed                  cap_mim_m3_1                     20           20        1
+=============  =====================  ===============================  ===========  ========  =======
+
+The schematic has no estimated wire loads, since the extracted netlist carries the wiring.
+
+Verification
+------------
+
+``signoff/preamp.toml`` checks the drawn cell: DRC in the kit's KLayout deck and in Magic's full rules, LVS against ``build/xschem/preamp.spice``, extraction, and the ``pm_preamp`` row of the specification on the extracted preamplifier. The ``loops`` bench includes the whole channel. The other seven leaf cells are simulated from their schematics, which ``make layout`` writes as plain subcircuits into ``build/layout/leaves.spice``, so the bench holds no drawn cell but the preamplifier. The run's logs show the preamplifier as Magic's flat netlist (devices ``X0`` onwards, one for each finger).
+
+Results of ``signoff run signoff/preamp.toml``, which ended SIGNOFF PASS:
+
+==============================  =============  ============
+item                            value          source
+==============================  =============  ============
+DRC errors, KLayout and Magic   0              layout
+LVS                             match          layout
+wiring capacitance              916 fF         extracted
+area                            27341 um2      layout
+planted fault                   caught by LVS  layout
+==============================  =============  ============
+
+Phase margin of the preamplifier loop (``loops.pm_preamp_deg``, whose limit in the specification is 60 deg at least), from the same run on the extracted preamplifier and from ``signoff sim signoff/preamp.toml loops --corner CORNER --schematic`` on the schematic:
+
+=========  ==============  ==============
+corner     extracted       schematic
+=========  ==============  ==============
+tt         81.9 deg        87.1 deg
+ss_cold    92.1 deg        96.7 deg
+ff_hot     78.6 deg        82.4 deg
+=========  ==============  ==============
+
+The extracted cell loses about 5 deg against the schematic. The largest wiring loads on the loop are 80 fF on ``cascode_source`` (most of it the input device's drain strap over its source columns) and 63 fF on ``out``.
+
+Planted fault
+-------------
+
+``tests/faults/hold_drain_open.patch`` marks the hold switch's drain column as an inner node, as the filter's middle columns are, so it is never strapped and ``rep_pre`` reaches no terminal. The ``[[fault]]`` entry rebuilds the layout with ``make layout``, and LVS fails because the port ``rep_pre`` has no label on a drawn shape of the top cell.
