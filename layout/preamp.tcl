@@ -442,10 +442,12 @@ foreach cell [concat $upper $lower] {
             lassign [shift [lindex $columns [expr {$start + 1}]] $ox $oy] - - c2 -
             via1 $px $py x
             rect metal2 [expr {$c1-3}] $py [expr {$c2+3}] $sy
-        } elseif {$start == $end} {
-            request $net gate $y $xc $xc $away
+        } elseif {$count == 1} {
+            request $net gate $y [expr {$xc-[nm 1.0]}] [expr {$xc+[nm 1.0]}] [list $away $x1 $x2]
+        } elseif {$start == $end && $x2 - $x1 < 160} {
+            request $net gate $y $xc $xc [list $away $x1 $x2]
         } else {
-            request $net gate $y [expr {$x1+40}] [expr {$x2-40}] $away
+            request $net gate $y [expr {$x1+40}] [expr {$x2-40}] [list $away $x1 $x2]
         }
         set start [expr {$end + 1}]
     }
@@ -510,7 +512,7 @@ proc by_span {a b} {
 foreach req [lsort -command by_span $requests] {
     lassign $req net layer y xlo xhi anchor
     set yt $track($net)
-    set reach_y [expr {$layer eq "gate" ? $y + $anchor * 70 : $y}]
+    set reach_y [expr {$layer eq "gate" ? $y + [lindex $anchor 0] * 70 : $y}]
     set low [expr {min($reach_y, $yt)}]
     set high [expr {max($reach_y, $yt)}]
     set x [pick_lane $xlo $xhi $low $high]
@@ -519,7 +521,10 @@ foreach req [lsort -command by_span $requests] {
     switch $layer {
         gate {
             # via2 stands off the pad, clear of the drain strap's via2 pads
-            set y2 [expr {$y + $anchor * 70}]
+            lassign $anchor away a1 a2
+            if {$x < $a1 + 40} {rect metal1 [expr {$x-32}] [expr {$y-23}] $a1 [expr {$y+23}]}
+            if {$x > $a2 - 40} {rect metal1 $a2 [expr {$y-23}] [expr {$x+32}] [expr {$y+23}]}
+            set y2 [expr {$y + $away * 70}]
             via1 $x $y x
             rect metal2 [expr {$x-32}] $y [expr {$x+32}] $y2
             via2 $x $y2
