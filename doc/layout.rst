@@ -21,7 +21,7 @@ Every device is strapped in its own first and second metal: sources low in the d
 Matching
 --------
 
-The input device has one dummy finger at each end of its diffusion, with gate, source and drain on ``vss``. The feedback row is one diffusion of 33 pfet_01v8 fingers of W = 2 um and L = 0.5 um: a dummy, the 30 boost fingers, Mf and a dummy. Mf shares its source column with the boost fingers, and its drain column (``fb``) is its own. It cannot sit at the centre of a shared diffusion, because a boost finger beside it would share the ``fb`` column. Each end dummy has its gate, source and drain on the net beside it (``out`` or ``fb``), so LVS drops it.
+The input device has one dummy finger at each end of its diffusion, with gate, source and drain on ``vss``. The feedback row is one diffusion of 33 pfet_01v8 fingers of W = 2 um and L = 0.5 um: a dummy, the 30 boost fingers, Mf and a dummy. Mf shares its source column with the boost fingers, and its drain column (``fb``) is its own. It cannot sit at the centre of a shared diffusion, because a boost finger beside it would share the ``fb`` column. Each end dummy has its gate, source and drain on the net beside it (``out`` or ``fb``), so LVS drops it. Magic's extraction warns that each of the four dummies misses a terminal and joins it to that net, which is expected.
 
 The sink row has no dummy beside the sink's finger. A shorted dummy there would put about 0.14 pF of L = 20 um gate on ``fb``, which is the input node. Its long gates make the row less sensitive to the edge.
 
