@@ -26,7 +26,13 @@ set caps {
            cfeed         20    20
 }
 
+# the sink and its boost fingers fold into rows of equal length
+set sink_rows 4
+set sink_unit_row 1
+
 set gap 5.0
+set row_gap 3.0
+set sink_gap 2.5
 set track_pitch 0.9
 set lane_pitch 0.85
 
@@ -34,13 +40,14 @@ foreach {cell model w l nf} $sizes {
     set device($cell) [list $model $w $l $nf]
 }
 
-# the feedback row ends in a dummy at each side, the sink row in its unit finger;
-# the input row holds a dummy finger at each end
+# the feedback row ends in a dummy at each side, the input row holds a dummy finger
+# at each end, and spare slots of the sink array are dummies
 set ends(feedback) 1
-set ends(sink) 0
 set nf_rows(feedback) [expr {[lindex $device(feedback) 3] + 1 + 2 * $ends(feedback)}]
-set nf_rows(sink) [expr {[lindex $device(sink) 3] + 1 + 2 * $ends(sink)}]
 set nf_rows(input) [expr {[lindex $device(input) 3] + 2}]
+set sink_units [expr {[lindex $device(sink) 3] + 1}]
+set nf_rows(sink) [expr {($sink_units + $sink_rows - 1) / $sink_rows}]
+set sink_dummies [expr {$sink_rows * $nf_rows(sink) - $sink_units}]
 
 snap internal
 proc nm {um} {expr {round($um * 200)}}
@@ -67,8 +74,7 @@ proc plain {cell source gate drain bulk} {
 
 # the boost fingers share their sources with the unit finger, whose drain column is
 # its own; an end dummy has every terminal but its body on the net beside it, so the
-# comparison drops it, and none stands beside the sink's unit finger, whose long gate
-# would load fb
+# comparison drops it
 proc unit_row {cell source boost_gate boost_drain unit_gate unit_drain bulk} {
     set units [lindex $::device($cell) 3]
     set dummy $::ends($cell)
@@ -83,6 +89,27 @@ proc unit_row {cell source boost_gate boost_drain unit_gate unit_drain bulk} {
     list $columns $gates $bulk
 }
 
+# the sink's own finger ends its row, because a boost finger or a dummy beside it would
+# share or load its fb column; that row's spare slots are dummies tied to vss at its
+# other end
+proc sink_row {row} {
+    global nf_rows sink_dummies sink_unit_row
+    set dummies 0
+    set boost $nf_rows(sink)
+    if {$row == $sink_unit_row} {
+        set dummies $sink_dummies
+        set boost [expr {$boost - 1 - $dummies}]
+    }
+    if {$boost % 2 || $boost < 0} {error "sink row $row: $boost boost fingers do not end on a source column"}
+    set columns [concat [lrepeat $dummies vss] [alternate $boost vss boost_sink_drain]]
+    set gates [concat [lrepeat $dummies vss] [repeat $boost vsinkb]]
+    if {$row == $sink_unit_row} {
+        lappend columns fb
+        lappend gates vsink
+    }
+    list $columns $gates vss
+}
+
 set nf_in $nf_rows(input)
 set in_columns {}
 for {set c 0} {$c <= $nf_in} {incr c} {
@@ -95,7 +122,11 @@ set nets(cascode)      [plain cascode cascode_source vcasn out vss]
 set nets(load)         [plain load vdda vbp out vdda]
 set nets(bleed)        [plain bleed vdda vbl cascode_source vdda]
 set nets(feedback)     [unit_row feedback out vfeedb boost_drain feed_gate fb vdda]
-set nets(sink)         [unit_row sink vss vsinkb boost_sink_drain vsink fb vss]
+set sink_array {}
+for {set row 0} {$row < $sink_rows} {incr row} {
+    lappend sink_array sink_$row
+    set nets(sink_$row) [sink_row $row]
+}
 set nets(feed_filter)  [list {vfeed - - - feed_gate} {vdda vdda vdda vdda} vss]
 set nets(boost_switch) [list {boost_drain fb} {boost} vss]
 set nets(sink_switch)  [list {boost_sink_drain fb} {boost} vss]
@@ -261,12 +292,18 @@ foreach {cell w l} $caps {
     set shape($cell) [make_mim $cell $w $l]
 }
 
-# floorplan: the upper row runs from the feed filter through the signal path to the
-# feedback devices, which end above the sink row's unit finger
+# floorplan: the signal row above the channel ends in the feedback devices, which lie
+# above the sink's own finger; the feed filter row lies above the signal row and the
+# sink array below the channel
 
-set upper {hold_inv_n hold_inv_p bypass_n bypass_p feed_filter cfeed \
-           input bleed cascode load hold cf feedback boost_switch sink_switch}
-set lower {sink}
+set signal_row {input bleed cascode load hold cf feedback boost_switch sink_switch}
+set filter_row {hold_inv_n hold_inv_p bypass_n bypass_p feed_filter cfeed}
+set upper [concat $signal_row $filter_row]
+set lower $sink_array
+foreach cell $sink_array {
+    set shape($cell) $shape(sink)
+    set master($cell) sink
+}
 
 set all_nets [lsort -unique [concat $ports cascode_source boost_drain boost_sink_drain feed_gate hold_b]]
 set channel [nm [expr {2.0 + [llength $all_nets] * $track_pitch}]]
@@ -274,31 +311,49 @@ set channel [nm [expr {2.0 + [llength $all_nets] * $track_pitch}]]
 load preamp
 
 proc place {cell x y} {
+    global origin master shape
+    set origin($cell) [list $x $y]
     box values 0 0 0 0
-    getcell preamp_$cell child 0 0 parent $x $y
+    if {[info exists master($cell)]} {
+        getcell preamp_$master($cell) child 0 0 parent $x $y
+    } else {
+        getcell preamp_$cell child 0 0 parent $x $y
+    }
     identify $cell
+    lassign [dict get $shape($cell) outline] x1 y1 x2 y2
+    puts [format "%-13s at %7.2f %6.2f um, %6.2f x %5.2f um" $cell [expr {$x / 200.0}] \
+              [expr {$y / 200.0}] [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
 }
 
-set width 0
-foreach cell $upper {
-    lassign [dict get $shape($cell) outline] x1 y1 x2 y2
-    set width [expr {$width + ($x2 - $x1) + [nm $gap]}]
+# rows stand on their lower edge and end at the right edge of the sink array
+proc place_row {cells right bottom} {
+    global shape gap
+    set width [expr {-[nm $gap]}]
+    set height 0
+    foreach cell $cells {
+        lassign [dict get $shape($cell) outline] x1 y1 x2 y2
+        set width [expr {$width + ($x2 - $x1) + [nm $gap]}]
+        set height [expr {max($height, $y2 - $y1)}]
+    }
+    set x [expr {$right - $width}]
+    foreach cell $cells {
+        lassign [dict get $shape($cell) outline] x1 y1 x2 y2
+        place $cell [expr {$x - $x1}] [expr {$bottom - $y1}]
+        set x [expr {$x + ($x2 - $x1) + [nm $gap]}]
+    }
+    return $height
 }
+
 lassign [dict get $shape(sink) outline] x1 y1 x2 y2
-set x [expr {$x2 - $x1 + [nm $gap] - $width}]
-foreach cell $upper {
-    lassign [dict get $shape($cell) outline] x1 y1 x2 y2
-    set origin_x [expr {$x - $x1}]
-    set origin_y [expr {$channel - $y1}]
-    set origin($cell) [list $origin_x $origin_y]
-    place $cell $origin_x $origin_y
-    puts [format "%-13s at %7.2f %6.2f um, %6.2f x %5.2f um" $cell [expr {$origin_x / 200.0}] \
-              [expr {$origin_y / 200.0}] [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
-    set x [expr {$x + ($x2 - $x1) + [nm $gap]}]
+set right [expr {$x2 - $x1}]
+set height [place_row $signal_row $right $channel]
+place_row $filter_row $right [expr {$channel + $height + [nm $row_gap]}]
+
+set top 0
+foreach cell $sink_array {
+    place $cell [expr {-$x1}] [expr {$top - $y2}]
+    set top [expr {$top - ($y2 - $y1) - [nm $sink_gap]}]
 }
-lassign [dict get $shape(sink) outline] x1 y1 x2 y2
-set origin(sink) [list [expr {-$x1}] [expr {-$y2}]]
-place sink [expr {-$x1}] [expr {-$y2}]
 
 # painting helpers
 
@@ -462,7 +517,8 @@ foreach {cell w l} $caps {
     lassign $origin($cell) ox oy
     lassign $cap_nets($cell) top_net bottom_net
     lassign [shift [dict get $shape($cell) outline] $ox $oy] cx1 cy1 cx2 cy2
-    set blocked($cell) [list [expr {$cx1 - [nm 1.5]}] [expr {$cx2 + [nm 1.5]}]]
+    set blocked($cell) [list [expr {$cx1 - [nm 1.5]}] [expr {$cx2 + [nm 1.5]}] \
+                            [expr {$cy1 - [nm 1.5]}] [expr {$cy2 + [nm 1.5]}]]
     lassign [shift [dict get $shape($cell) top] $ox $oy] x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2}]
     request $top_net metal4 $y [expr {$cx1-[nm 2.6]}] [expr {$cx1-[nm 1.8]}] $x1
@@ -488,8 +544,8 @@ proc lane_free {x low high} {
         if {abs($ox - $x) < [nm $lane_pitch] && $low < $ohigh + 120 && $olow < $high + 120} {return 0}
     }
     foreach cell [array names blocked] {
-        lassign $blocked($cell) b1 b2
-        if {$x > $b1 - 50 && $x < $b2 + 50} {return 0}
+        lassign $blocked($cell) b1 b2 c1 c2
+        if {$x > $b1 - 50 && $x < $b2 + 50 && $low < $c2 && $c1 < $high} {return 0}
     }
     return 1
 }
