@@ -293,12 +293,12 @@ foreach {cell w l} $caps {
 }
 
 # floorplan: the signal row above the channel ends in the feedback devices, which lie
-# above the sink's own finger; the feed filter row lies above the signal row and the
-# sink array below the channel
+# above the sink's own finger; the feed filter row lies above the signal row, its
+# capacitor beside both, and the sink array below the channel
 
 set signal_row {input bleed cascode load hold cf feedback boost_switch sink_switch}
-set filter_row {hold_inv_n hold_inv_p bypass_n bypass_p feed_filter cfeed}
-set upper [concat $signal_row $filter_row]
+set filter_row {hold_inv_n hold_inv_p bypass_n bypass_p feed_filter}
+set upper [concat cfeed $signal_row $filter_row]
 set lower $sink_array
 foreach cell $sink_array {
     set shape($cell) $shape(sink)
@@ -325,8 +325,8 @@ proc place {cell x y} {
               [expr {$y / 200.0}] [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
 }
 
-# rows stand on their lower edge and end at the right edge of the sink array
-proc place_row {cells right bottom} {
+# rows stand on their lower edge, ending at the right edge or starting at the left one
+proc place_row {cells edge bottom {align right}} {
     global shape gap
     set width [expr {-[nm $gap]}]
     set height 0
@@ -335,19 +335,21 @@ proc place_row {cells right bottom} {
         set width [expr {$width + ($x2 - $x1) + [nm $gap]}]
         set height [expr {max($height, $y2 - $y1)}]
     }
-    set x [expr {$right - $width}]
+    set x [expr {$align eq "right" ? $edge - $width : $edge}]
     foreach cell $cells {
         lassign [dict get $shape($cell) outline] x1 y1 x2 y2
         place $cell [expr {$x - $x1}] [expr {$bottom - $y1}]
         set x [expr {$x + ($x2 - $x1) + [nm $gap]}]
     }
-    return $height
+    list $height [expr {$align eq "right" ? $edge - $width : $edge}]
 }
 
 lassign [dict get $shape(sink) outline] x1 y1 x2 y2
 set right [expr {$x2 - $x1}]
-set height [place_row $signal_row $right $channel]
-place_row $filter_row $right [expr {$channel + $height + [nm $row_gap]}]
+lassign [place_row $signal_row $right $channel] height left
+place_row $filter_row $left [expr {$channel + $height + [nm $row_gap]}] left
+lassign [dict get $shape(cfeed) outline] c1 d1 c2 d2
+place cfeed [expr {$left - [nm $gap] - $c2}] [expr {$channel - $d1}]
 
 set top 0
 foreach cell $sink_array {
