@@ -1,5 +1,5 @@
 """Render build/layout/preamp.gds to doc/ with the kit's layer colours: the whole cell,
-and the upper row with the channel at a readable scale."""
+and its right half, where the signal path meets the sink's own finger, at a readable scale."""
 
 import os
 import sys
@@ -32,6 +32,5 @@ def save(name, area, width):
 
 save("preamp_layout.png", box.enlarged(2, 2), 1800)
 
-# the upper row spans the right half of the cell, above the sink row
-detail = db.DBox(box.right - 330, box.bottom - 2, box.right + 2, box.top + 2)
+detail = db.DBox(box.right - 90, box.bottom - 2, box.right + 2, box.top + 2)
 save("preamp_layout_detail.png", detail, 1800)
