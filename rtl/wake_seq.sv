@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
 module wake_seq #(
-    parameter int SETTLE_CYCLES = 24,
-    parameter int RELEASE1_CYCLES = 4,
+    parameter int BIAS_START_CYCLES = 8,
+    parameter int SETTLE_CYCLES = 16,
+    parameter int RELEASE1_CYCLES = 12,
     parameter int RELEASE2_CYCLES = 4,
     parameter int RELEASE3_CYCLES = 4
 ) (
@@ -17,7 +18,8 @@ module wake_seq #(
     output logic ready
 );
 
-  localparam int HOLD_PRE_END = SETTLE_CYCLES;
+  localparam int BOOST_START = BIAS_START_CYCLES;
+  localparam int HOLD_PRE_END = BOOST_START + SETTLE_CYCLES;
   localparam int HOLD_SHP_END = HOLD_PRE_END + RELEASE1_CYCLES;
   localparam int HOLD_CPL_END = HOLD_SHP_END + RELEASE2_CYCLES;
   localparam int RUN_START = HOLD_CPL_END + RELEASE3_CYCLES;
@@ -64,7 +66,7 @@ module wake_seq #(
       ready    <= 1'b0;
     end else begin
       bias_en  <= 1'b1;
-      boost    <= count < COUNT_WIDTH'(HOLD_PRE_END);
+      boost    <= count >= COUNT_WIDTH'(BOOST_START) && count < COUNT_WIDTH'(HOLD_PRE_END);
       hold_pre <= count < COUNT_WIDTH'(HOLD_PRE_END);
       hold_shp <= count < COUNT_WIDTH'(HOLD_SHP_END);
       hold_cpl <= count < COUNT_WIDTH'(HOLD_CPL_END);

@@ -69,23 +69,23 @@ C {devices/lab_pin.sym} 1120 330 0 1 {name=l37 sig_type=std_logic lab=enable}
 C {devices/lab_pin.sym} 1080 360 0 0 {name=l38 sig_type=std_logic lab=enable_b}
 C {devices/lab_pin.sym} 1120 390 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 360 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 360 0 0 {name=Mpre L=2 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 360 0 0 {name=Mpre L=2 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 330 0 1 {name=l41 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1380 360 0 0 {name=l42 sig_type=std_logic lab=local_gate}
 C {devices/lab_pin.sym} 1420 390 0 1 {name=l43 sig_type=std_logic lab=pre_source}
 C {devices/lab_pin.sym} 1420 360 0 1 {name=l44 sig_type=std_logic lab=vdda}
-T {rep_pre, 60 uA} 1340 410 0 0 0.2 0.2 {}
+T {rep_pre, 20 times the current of the vfeed stack} 1340 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 360 0 0 {name=Mpreon L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 330 0 1 {name=l45 sig_type=std_logic lab=pre_source}
 C {devices/lab_pin.sym} 1680 360 0 0 {name=l46 sig_type=std_logic lab=enable_b}
 C {devices/lab_pin.sym} 1720 390 0 1 {name=l47 sig_type=std_logic lab=rep_pre}
 C {devices/lab_pin.sym} 1720 360 0 1 {name=l48 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 620 0 0 {name=Mpretop L=0.5 W=20 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 620 0 0 {name=Mpretop L=0.5 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 590 0 1 {name=l49 sig_type=std_logic lab=rep_pre}
 C {devices/lab_pin.sym} 180 620 0 0 {name=l50 sig_type=std_logic lab=rep_pre}
 C {devices/lab_pin.sym} 220 650 0 1 {name=l51 sig_type=std_logic lab=pre_middle}
 C {devices/lab_pin.sym} 220 620 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {follower density, in the 1 um units of the vfeed stack} 140 670 0 0 0.2 0.2 {}
+T {follower density, in the 2 um units of the vfeed stack} 140 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 620 0 0 {name=Mprebottom L=0.5 W=20 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 590 0 1 {name=l53 sig_type=std_logic lab=pre_middle}
 C {devices/lab_pin.sym} 480 620 0 0 {name=l54 sig_type=std_logic lab=pre_middle}
