@@ -1,10 +1,10 @@
 `timescale 1ns / 1ps
 
 module wake_seq #(
-    parameter int BIAS_START_CYCLES = 8,
+    parameter int BIAS_START_CYCLES = 16,
     parameter int SETTLE_CYCLES = 16,
-    parameter int RELEASE1_CYCLES = 12,
-    parameter int RELEASE2_CYCLES = 4,
+    parameter int RELEASE1_CYCLES = 13,
+    parameter int RELEASE2_CYCLES = 8,
     parameter int RELEASE3_CYCLES = 4
 ) (
     input  logic clk,
