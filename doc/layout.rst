@@ -7,28 +7,30 @@ The preamplifier cell (``preamp``) is drawn by ``layout/preamp.tcl``, a Magic sc
 
 .. image:: preamp_layout_detail.png
 
-Both images are made from the GDS by ``$PYTHON_EXE layout/preamp_png.py``. The second one shows the upper row and the channel.
+Both images are made from the GDS by ``$PYTHON_EXE layout/preamp_png.py``. The second one shows the right half of the cell, where the signal path meets the sink's own finger.
 
 Floorplan
 ---------
 
-The cell is 631.6 um by 43.3 um, set by the sink row. It has two rows of devices with a routing channel between them.
+The cell is 169.4 um by 59.6 um. A routing channel runs across it, with the sink array below and two rows of devices above.
 
-The lower row is the sink row alone: 31 nfet_01v8 fingers of W = 0.84 um and L = 20 um in one diffusion, 30 for the boost sink and the last one for the sink. The upper row runs from the hold inverter and the filter bypass pair, through the Mf gate filter and its capacitor Cfeed, to the signal path (input device, bleed, cascode, load, hold switch, Cf) and ends with the feedback row and the two boost switches. That end lies above the sink's own finger, so ``fb`` and ``out`` stay short.
+The signal row stands on the channel. It runs from the input device through the bleed source, the cascode, the load, the hold switch and Cf to the feedback row and the two boost switches. That end lies above the right end of the sink array, where the sink's own finger is, so ``fb`` and ``out`` stay short. The filter row lies above the input end of the signal row: the hold inverter, the filter bypass pair and the Mf gate filter. Cfeed stands on the channel at the left of both rows.
 
-Every device is strapped in its own first and second metal: sources low in the diffusion, drains high, gate pads joined in first metal on both rows of pads. Each terminal then drops a third-metal lane to its net's fourth-metal track in the channel, one track per net. Lanes that run beside each other are kept 0.85 um apart, and none runs within 1.5 um of a MIM capacitor's bottom plate. Every port is labelled on its track, in the schematic's port order. The four filter devices share one diffusion, so their inner nodes (``feed1`` to ``feed3``) are diffusion only.
+The sink array is four rows of eight nfet_01v8 fingers of W = 0.84 um and L = 20 um, each row a diffusion of its own with its guard ring on the side towards the channel. Every row is the same generated cell.
+
+Every device is strapped in its own first and second metal: sources low in the diffusion, drains high, gate pads joined in first metal on both rows of pads. Each terminal then drops a third-metal lane to its net's fourth-metal track in the channel, one track per net. Lanes from the filter row cross the signal row, and lanes from the lower sink rows cross the rows above them, in third metal over the straps. Lanes that run beside each other are kept 0.85 um apart, and none passes within 1.5 um of a MIM capacitor's bottom plate. Every port is labelled on its track, in the schematic's port order. The four filter devices share one diffusion, so their inner nodes (``feed1`` to ``feed3``) are diffusion only.
 
 Matching
 --------
 
 The input device has one dummy finger at each end of its diffusion, with gate, source and drain on ``vss``. The feedback row is one diffusion of 33 pfet_01v8 fingers of W = 2 um and L = 0.5 um: a dummy, the 30 boost fingers, Mf and a dummy. Mf shares its source column with the boost fingers, and its drain column (``fb``) is its own. It cannot sit at the centre of a shared diffusion, because a boost finger beside it would share the ``fb`` column. Each end dummy has its gate, source and drain on the net beside it (``out`` or ``fb``), so LVS drops it. Magic's extraction warns that each of the four dummies misses a terminal and joins it to that net, which is expected.
 
-The sink row has no dummy beside the sink's finger. A shorted dummy there would put about 0.14 pF of L = 20 um gate on ``fb``, which is the input node. Its long gates make the row less sensitive to the edge.
+The sink array holds the 30 boost sink fingers, the sink's finger and one dummy. Three rows carry eight boost fingers each. The second row from the channel carries six boost fingers, the sink's finger at its right end and the dummy at its left end, with gate, source and drain on ``vss``. The sink's finger therefore lies in the middle of the array's height but at the end of its row. Its ``fb`` column must be the diffusion's edge, because a boost finger beside it would share the column and a shorted dummy there would put about 0.14 pF of L = 20 um gate on ``fb``, which is the input node. The long gates make the fingers less sensitive to the edge of their diffusion.
 
 Device sizes
 ------------
 
-The sizes are set once, in the ``sizes`` table at the top of ``layout/preamp.tcl``, where w is the width of one finger. A size change in the schematic is a one-line edit there.
+The sizes are set once, in the ``sizes`` table at the top of ``layout/preamp.tcl``, where w is the width of one finger. A size change in the schematic is a one-line edit there. The sink's fingers are shared out over ``sink_rows`` rows of equal length, and the slots left over become dummies in the sink's own row.
 
 =============  =====================  ===============================  ===========  ========  =======
 cell           schematic              model                            w (um)       L (um)    fingers
@@ -38,7 +40,7 @@ cascode        Mcas                   nfet_01v8_lvt                    10       
 load           Mload                  pfet_01v8                        10           1.5       8
 bleed          Mbleed                 pfet_01v8_lvt                    10           2         4
 feedback       Mfboost, Mf            pfet_01v8                        2            0.5       30 + 1 + 2 dummies
-sink           Msinkboost, Msink      nfet_01v8                        0.84         20        30 + 1
+sink           Msinkboost, Msink      nfet_01v8                        0.84         20        30 + 1 + 1 dummy
 feed_filter    Mfeed1 to Mfeed4       nfet_01v8                        0.5          20        4
 boost_switch   Mfboostsw              nfet_01v8                        1            0.15      1
 sink_switch    Msinkboostsw           nfet_01v8                        1            0.15      1
@@ -65,8 +67,8 @@ item                            value          source
 ==============================  =============  ============
 DRC errors, KLayout and Magic   0              layout
 LVS                             match          layout
-wiring capacitance              916 fF         extracted
-area                            27341 um2      layout
+wiring capacitance              892 fF         extracted
+area                            10098 um2      layout
 planted fault                   caught by LVS  layout
 ==============================  =============  ============
 
@@ -75,12 +77,12 @@ Phase margin of the preamplifier loop (``loops.pm_preamp_deg``, whose limit in t
 =========  ==============  ==============
 corner     extracted       schematic
 =========  ==============  ==============
-tt         81.9 deg        87.1 deg
-ss_cold    92.1 deg        96.7 deg
-ff_hot     78.6 deg        82.4 deg
+tt         81.8 deg        87.0 deg
+ss_cold    87.0 deg        92.0 deg
+ff_hot     78.1 deg        81.9 deg
 =========  ==============  ==============
 
-The extracted cell loses about 5 deg against the schematic. The largest wiring loads on the loop are 80 fF on ``cascode_source`` (most of it the input device's drain strap over its source columns) and 63 fF on ``out``.
+The extracted cell loses 4 to 5 deg against the schematic. The largest wiring loads on the loop are 81 fF on ``cascode_source`` (most of it the input device's drain strap over its source columns) and 64 fF on ``out``. The supply and bias nets carry more (684 fF on ``vss``, 362 fF on ``vsinkb``), most of it the sink array's straps and gate lines.
 
 Planted fault
 -------------
