@@ -26,7 +26,8 @@ set caps {
            cfeed         20    20
 }
 
-# the sink and its boost fingers fold into rows of equal length
+# the sink and its boost fingers fold into rows of equal length, but for the row that
+# holds the sink's own finger
 set sink_rows 4
 set sink_unit_row 1
 
@@ -41,13 +42,17 @@ foreach {cell model w l nf} $sizes {
 }
 
 # the feedback row ends in a dummy at each side, the input row holds a dummy finger
-# at each end, and spare slots of the sink array are dummies
+# at each end
 set ends(feedback) 1
 set nf_rows(feedback) [expr {[lindex $device(feedback) 3] + 1 + 2 * $ends(feedback)}]
 set nf_rows(input) [expr {[lindex $device(input) 3] + 2}]
+
+# the row with the sink's own finger takes the fingers left over, in two diffusions
 set sink_units [expr {[lindex $device(sink) 3] + 1}]
 set nf_rows(sink) [expr {($sink_units + $sink_rows - 1) / $sink_rows}]
-set sink_dummies [expr {$sink_rows * $nf_rows(sink) - $sink_units}]
+set sink_rest [expr {$sink_units - ($sink_rows - 1) * $nf_rows(sink)}]
+set sink_left_boost [expr {$sink_rest / 2}]
+set sink_right_boost [expr {$sink_rest - 1 - $sink_left_boost}]
 
 snap internal
 proc nm {um} {expr {round($um * 200)}}
@@ -89,23 +94,24 @@ proc unit_row {cell source boost_gate boost_drain unit_gate unit_drain bulk} {
     list $columns $gates $bulk
 }
 
-# the sink's own finger ends its row, because a boost finger or a dummy beside it would
-# share or load its fb column; that row's spare slots are dummies tied to vss at its
-# other end
-proc sink_row {row} {
-    global nf_rows sink_dummies sink_unit_row
-    set dummies 0
-    set boost $nf_rows(sink)
-    if {$row == $sink_unit_row} {
-        set dummies $sink_dummies
-        set boost [expr {$boost - 1 - $dummies}]
-    }
-    if {$boost % 2 || $boost < 0} {error "sink row $row: $boost boost fingers do not end on a source column"}
-    set columns [concat [lrepeat $dummies vss] [alternate $boost vss boost_sink_drain]]
-    set gates [concat [lrepeat $dummies vss] [repeat $boost vsinkb]]
-    if {$row == $sink_unit_row} {
-        lappend columns fb
-        lappend gates vsink
+# the sink's own finger ends the left diffusion of its row, because a boost finger or a
+# dummy beside it would share or load its fb column; the right diffusion holds the
+# other boost fingers of that row
+proc sink_row {part} {
+    global nf_rows sink_left_boost sink_right_boost
+    switch $part {
+        left {
+            set columns [concat [lreverse [alternate $sink_left_boost vss boost_sink_drain]] fb]
+            set gates [concat [repeat $sink_left_boost vsinkb] vsink]
+        }
+        right {
+            set columns [alternate $sink_right_boost vss boost_sink_drain]
+            set gates [repeat $sink_right_boost vsinkb]
+        }
+        default {
+            set columns [alternate $nf_rows(sink) vss boost_sink_drain]
+            set gates [repeat $nf_rows(sink) vsinkb]
+        }
     }
     list $columns $gates vss
 }
@@ -122,10 +128,17 @@ set nets(cascode)      [plain cascode cascode_source vcasn out vss]
 set nets(load)         [plain load vdda vbp out vdda]
 set nets(bleed)        [plain bleed vdda vbl cascode_source vdda]
 set nets(feedback)     [unit_row feedback out vfeedb boost_drain feed_gate fb vdda]
+if {$sink_left_boost < 2 || $sink_right_boost < 1} {error "sink: $sink_rest fingers are too few for the unit row"}
 set sink_array {}
 for {set row 0} {$row < $sink_rows} {incr row} {
-    lappend sink_array sink_$row
-    set nets(sink_$row) [sink_row $row]
+    if {$row == $sink_unit_row} {
+        lappend sink_array {sink_left sink_right}
+        set nets(sink_left) [sink_row left]
+        set nets(sink_right) [sink_row right]
+    } else {
+        lappend sink_array sink_$row
+        set nets(sink_$row) [sink_row full]
+    }
 }
 set nets(feed_filter)  [list {vfeed - - - feed_gate} {vdda vdda vdda vdda} vss]
 set nets(boost_switch) [list {boost_drain fb} {boost} vss]
@@ -288,6 +301,9 @@ foreach cell [array names device] {
     set ring [expr {$cell eq "sink" ? "viagt" : "viagb"}]
     set shape($cell) [make_mos $cell $model $w $l $nf $ring]
 }
+lassign $device(sink) model w l
+set shape(sink_left) [make_mos sink_left $model $w $l [expr {$sink_left_boost + 1}] viagt]
+set shape(sink_right) [make_mos sink_right $model $w $l $sink_right_boost viagt]
 foreach {cell w l} $caps {
     set shape($cell) [make_mim $cell $w $l]
 }
@@ -299,10 +315,12 @@ foreach {cell w l} $caps {
 set signal_row {input bleed cascode load hold cf feedback boost_switch sink_switch}
 set filter_row {hold_inv_n hold_inv_p bypass_n bypass_p feed_filter}
 set upper [concat cfeed $signal_row $filter_row]
-set lower $sink_array
-foreach cell $sink_array {
-    set shape($cell) $shape(sink)
-    set master($cell) sink
+set lower [concat {*}$sink_array]
+foreach cell $lower {
+    if {![info exists shape($cell)]} {
+        set shape($cell) $shape(sink)
+        set master($cell) sink
+    }
 }
 
 set all_nets [lsort -unique [concat $ports cascode_source boost_drain boost_sink_drain feed_gate hold_b]]
@@ -351,9 +369,18 @@ place_row $filter_row $left [expr {$channel + $height + [nm $row_gap]}] left
 lassign [dict get $shape(cfeed) outline] c1 d1 c2 d2
 place cfeed [expr {$left - [nm $gap] - $c2}] [expr {$channel - $d1}]
 
+# the sink's own finger ends just left of the array's centre
 set top 0
-foreach cell $sink_array {
-    place $cell [expr {-$x1}] [expr {$top - $y2}]
+foreach cells $sink_array {
+    if {[llength $cells] == 1} {
+        place $cells [expr {-$x1}] [expr {$top - $y2}]
+    } else {
+        lassign $cells left_part right_part
+        lassign [dict get $shape($left_part) outline] a1 b1 a2 b2
+        place $left_part [expr {($right - [nm $gap]) / 2 - $a2}] [expr {$top - $b2}]
+        lassign [dict get $shape($right_part) outline] a1 b1 a2 b2
+        place $right_part [expr {($right + [nm $gap]) / 2 - $a1}] [expr {$top - $b2}]
+    }
     set top [expr {$top - ($y2 - $y1) - [nm $sink_gap]}]
 }
 
