@@ -7,16 +7,16 @@ The preamplifier cell (``preamp``) is drawn by ``layout/preamp.tcl``, a Magic sc
 
 .. image:: preamp_layout_detail.png
 
-Both images are made from the GDS by ``$PYTHON_EXE layout/preamp_png.py``. The second one shows the right half of the cell, where the signal path meets the sink's own finger.
+Both images are made from the GDS by ``$PYTHON_EXE layout/preamp_png.py``. The second one shows the right half of the cell, with the signal path's end and the feedback devices.
 
 Floorplan
 ---------
 
 The cell is 169.4 um by 59.6 um. A routing channel runs across it, with the sink array below and two rows of devices above.
 
-The signal row stands on the channel. It runs from the input device through the bleed source, the cascode, the load, the hold switch and Cf to the feedback row and the two boost switches. That end lies above the right end of the sink array, where the sink's own finger is, so ``fb`` and ``out`` stay short. The filter row lies above the input end of the signal row: the hold inverter, the filter bypass pair and the Mf gate filter. Cfeed stands on the channel at the left of both rows.
+The signal row stands on the channel. It runs from the input device through the bleed source, the cascode, the load, the hold switch and Cf to the feedback row and the two boost switches. That end lies above the right end of the sink array. The ``fb`` track in the channel joins the feedback devices, Cf and the sink's own finger, which is at the centre of the array. The filter row lies above the input end of the signal row: the hold inverter, the filter bypass pair and the Mf gate filter. Cfeed stands on the channel at the left of both rows.
 
-The sink array is four rows of eight nfet_01v8 fingers of W = 0.84 um and L = 20 um, each row a diffusion of its own with its guard ring on the side towards the channel. Every row is the same generated cell.
+The sink array is four rows of nfet_01v8 fingers of W = 0.84 um and L = 20 um, with each guard ring on the side towards the channel. Three rows are one diffusion of eight fingers each, all of them the same generated cell. The second row from the channel holds the other seven fingers in two diffusions.
 
 Every device is strapped in its own first and second metal: sources low in the diffusion, drains high, gate pads joined in first metal on both rows of pads. Each terminal then drops a third-metal lane to its net's fourth-metal track in the channel, one track per net. Lanes from the filter row cross the signal row, and lanes from the lower sink rows cross the rows above them, in third metal over the straps. Lanes that run beside each other are kept 0.85 um apart, and none passes within 1.5 um of a MIM capacitor's bottom plate. Every port is labelled on its track, in the schematic's port order. The four filter devices share one diffusion, so their inner nodes (``feed1`` to ``feed3``) are diffusion only.
 
@@ -25,12 +25,12 @@ Matching
 
 The input device has one dummy finger at each end of its diffusion, with gate, source and drain on ``vss``. The feedback row is one diffusion of 33 pfet_01v8 fingers of W = 2 um and L = 0.5 um: a dummy, the 30 boost fingers, Mf and a dummy. Mf shares its source column with the boost fingers, and its drain column (``fb``) is its own. It cannot sit at the centre of a shared diffusion, because a boost finger beside it would share the ``fb`` column. Each end dummy has its gate, source and drain on the net beside it (``out`` or ``fb``), so LVS drops it. Magic's extraction warns that each of the four dummies misses a terminal and joins it to that net, which is expected.
 
-The sink array holds the 30 boost sink fingers, the sink's finger and one dummy. Three rows carry eight boost fingers each. The second row from the channel carries six boost fingers, the sink's finger at its right end and the dummy at its left end, with gate, source and drain on ``vss``. The sink's finger therefore lies in the middle of the array's height but at the end of its row. Its ``fb`` column must be the diffusion's edge, because a boost finger beside it would share the column and a shorted dummy there would put about 0.14 pF of L = 20 um gate on ``fb``, which is the input node. The long gates make the fingers less sensitive to the edge of their diffusion.
+The sink array holds the 30 boost sink fingers and the sink's finger, with no dummy. Three rows carry eight boost fingers each. In the second row from the channel, a left diffusion of three boost fingers and the sink's finger ends 2.5 um left of the array's centre line, and a right diffusion of three boost fingers starts 2.5 um right of it. The sink's finger therefore lies at the centre of the array, among the boost fingers, but at the edge of its diffusion. Its ``fb`` column must be that edge, because a boost finger beside it would share the column and a shorted dummy there would put about 0.14 pF of L = 20 um gate on ``fb``, which is the input node. The long gates make the fingers less sensitive to the edge of their diffusion.
 
 Device sizes
 ------------
 
-The sizes are set once, in the ``sizes`` table at the top of ``layout/preamp.tcl``, where w is the width of one finger. A size change in the schematic is a one-line edit there. The sink's fingers are shared out over ``sink_rows`` rows of equal length, and the slots left over become dummies in the sink's own row.
+The sizes are set once, in the ``sizes`` table at the top of ``layout/preamp.tcl``, where w is the width of one finger. A size change in the schematic is a one-line edit there. The sink's fingers are shared out over ``sink_rows`` rows of equal length, and the row that holds the sink's own finger takes the fingers left over.
 
 =============  =====================  ===============================  ===========  ========  =======
 cell           schematic              model                            w (um)       L (um)    fingers
@@ -40,7 +40,7 @@ cascode        Mcas                   nfet_01v8_lvt                    10       
 load           Mload                  pfet_01v8                        10           1.5       8
 bleed          Mbleed                 pfet_01v8_lvt                    10           2         4
 feedback       Mfboost, Mf            pfet_01v8                        2            0.5       30 + 1 + 2 dummies
-sink           Msinkboost, Msink      nfet_01v8                        0.84         20        30 + 1 + 1 dummy
+sink           Msinkboost, Msink      nfet_01v8                        0.84         20        30 + 1
 feed_filter    Mfeed1 to Mfeed4       nfet_01v8                        0.5          20        4
 boost_switch   Mfboostsw              nfet_01v8                        1            0.15      1
 sink_switch    Msinkboostsw           nfet_01v8                        1            0.15      1
@@ -67,7 +67,7 @@ item                            value          source
 ==============================  =============  ============
 DRC errors, KLayout and Magic   0              layout
 LVS                             match          layout
-wiring capacitance              892 fF         extracted
+wiring capacitance              914 fF         extracted
 area                            10098 um2      layout
 planted fault                   caught by LVS  layout
 ==============================  =============  ============
@@ -77,12 +77,12 @@ Phase margin of the preamplifier loop (``loops.pm_preamp_deg``, whose limit in t
 =========  ==============  ==============
 corner     extracted       schematic
 =========  ==============  ==============
-tt         81.8 deg        87.0 deg
+tt         81.9 deg        87.0 deg
 ss_cold    87.0 deg        92.0 deg
-ff_hot     78.1 deg        81.9 deg
+ff_hot     78.2 deg        81.9 deg
 =========  ==============  ==============
 
-The extracted cell loses 4 to 5 deg against the schematic. The largest wiring loads on the loop are 81 fF on ``cascode_source`` (most of it the input device's drain strap over its source columns) and 64 fF on ``out``. The supply and bias nets carry more (684 fF on ``vss``, 362 fF on ``vsinkb``), most of it the sink array's straps and gate lines.
+The extracted cell loses 4 to 5 deg against the schematic. The largest wiring loads on the loop are 83 fF on ``cascode_source`` (most of it the input device's drain strap over its source columns) and 64 fF on ``out``. The supply and bias nets carry more (694 fF on ``vss``, 379 fF on ``vsinkb``), most of it the sink array's straps and gate lines.
 
 Planted fault
 -------------
