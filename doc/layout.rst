@@ -77,9 +77,9 @@ Phase margin of the preamplifier loop (``loops.pm_preamp_deg``, whose limit in t
 =========  ==============  ==============
 corner     extracted       schematic
 =========  ==============  ==============
-tt         81.9 deg        87.0 deg
-ss_cold    87.0 deg        92.0 deg
-ff_hot     78.2 deg        81.9 deg
+tt         76.0 deg        80.8 deg
+ss_cold    78.9 deg        83.7 deg
+ff_hot     72.3 deg        76.1 deg
 =========  ==============  ==============
 
 The extracted cell loses 4 to 5 deg against the schematic. The largest wiring loads on the loop are 83 fF on ``cascode_source`` (most of it the input device's drain strap over its source columns) and 64 fF on ``out``. The supply and bias nets carry more (694 fF on ``vss``, 379 fF on ``vsinkb``), most of it the sink array's straps and gate lines.
