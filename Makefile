@@ -2,6 +2,7 @@ CELLS := preamp shaper discri trimdac comparator bias replica ctrl
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIG := signoff/channel.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -13,7 +14,7 @@ CROSSING_BENCHES := gain loops walk trim sleep power
 
 .PHONY: all netlists rtl sim test unit signoff crossings layout clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -54,10 +55,11 @@ unit:
 
 signoff: all
 	signoff lock
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# every configuration is run whole, even after one fails
 test: all unit
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'; exit $$status
 
 # each block's shortest bench at the crossings, outside CI; the table is recorded in doc/
