@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
 module wake_seq #(
+    // phase lengths in clock cycles, each set at the corner where its phase is slowest
     parameter int BIAS_START_CYCLES = 16,
     parameter int SETTLE_CYCLES = 16,
     parameter int RELEASE1_CYCLES = 13,
