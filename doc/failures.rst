@@ -19,7 +19,7 @@ Extra hit at release 2
    With 1 um hold switches on the discri gates (several kOhm), the step of S2 at the release of ``hold_shp`` reached the signal gate through C_ac and fired the comparator while ``hold_cpl`` was still asserted. The switches are 6 um wide (about 0.5 kOhm).
 
 Threshold residue after wake-up
-   The replica level of ``out`` lies about 55 mV above the settled level at tt, so ``in`` and ``out`` are still moving when ``hold_cpl`` opens, and the coupling capacitors freeze a wrong level that decays with tau_ac. A 2 fC charge 2.8 us after ``en`` was missed at tt. This is open: the function bench now places its charges from 6 us after ``en``, and the ``wake`` row stays on the open list until the replica tracks the settled level.
+   The replica level of ``out`` lay about 55 mV above the settled level at tt, and the boost started before the sink lines conducted, so ``in`` and ``out`` were still moving when ``hold_cpl`` opened and the coupling capacitors froze a wrong level that decayed with tau_ac. A 2 fC charge 2.8 us after ``en`` was missed at tt. The sequencer gained a bias start phase, every preamplifier line got a start-up helper where its own current was too small, the boost and replica were rebuilt from unit fingers, and the residue of ``out`` at release 3 is now under 1 mV at every corner.
 
 Model bin with a negative Pclm at ss
    An nfet_01v8 of W = 0.42 um and L = 20 um falls in a bin of the kit's models whose Pclm is negative at ss, so every operating point at ss stopped, at any temperature. The long filter devices are 0.5 um wide, which lies in another bin.
@@ -47,3 +47,42 @@ Strap level by column parity
 
 Stale layout after a script error
    Magic exits 0 on a script error, so the old GDS stayed in place and was checked. The layout target deletes the GDS first and fails if no new one is written.
+
+Bias start phase that never ran
+   The sequencer of the first cut had no bias start phase, so ``start`` never rose. The first cut's power figure of 0.425 mW came from a channel whose preamplifier load and bleed never switched on. ``BIAS_START_CYCLES`` is a parameter of ``wake_seq``.
+
+Slow start-up helper on vbs
+   A helper on ``vbs`` built as an exact copy of the line (6 or 10 times) carried too little current and loaded ``mirror_gate`` with its gate area, so ``vbs`` settled only 0.5 to 0.7 us after ``en``. A short helper diode (L = 1 um, W = 12 um), switched off through its own gate line at the end of bias start, brings it up within bias start.
+
+Wider PMOS helper diode
+   Widening the ``vbs`` helper diode to 60 um moved its level from +45 to +160 mV, the wrong way, because a wider diode needs a lower source-gate voltage. The helper is sized to the line's level instead.
+
+Mirror gate disturbed by the helpers
+   Switching the helper sinks off with ``start`` dipped ``mirror_gate`` by 25 mV and bumped ``vbs`` by 50 mV at the start of settle. The helpers sit on their own gate line, which is grounded when bias start ends, and the reference mirror is L = 2 um so that it settles at ss_cold.
+
+Narrow bias mirrors
+   Halving the width of the ``vbt``, ``vbc``, ``vbf`` and ``vbp`` mirrors to save power moved their levels through narrow-width effects (the follower went from 14 to 17 uA). They were restored.
+
+Preamplifier current against ENC
+   Meeting 0.75 mW at typical took the preamplifier from 188 to 147 uA. Cutting the bleed alone to 69 uA raised ENC at ff_hot and 85 C to 1165 e, so the load and bleed were cut together (39 and 109 uA).
+
+Extra hits during the hold
+   With ``vdda`` at 1.7 V and ``vddd`` at 1.9 V the comparator fired four times while ``hold_cpl`` was asserted. The comparator is enabled by ``compare``, which is ``bias_en`` and not ``hold_cpl``.
+
+Discri pair with source resistors
+   Source degeneration (gm R_s about 1, load doubled) linearised the pair, but the gain spread over the twelve gain conditions grew to 1.52 to 1.60 times, which the window of 77 to 117 mV/fC does not allow. The pair is lvt at W/L 5 with no source resistors and an 18 kOhm res_high_po load, whose corner partly cancels that of Cf.
+
+Discri pair at W/L 1
+   A 4/4 um pair spread the gain by 1.66 times and lost its tracking with the resistor and capacitor corners.
+
+Trim DAC bits of unequal devices
+   Bits drawn as single wide fingers fell in different model bins, which gave a step of 0.075 fC, and multi-finger sinks gave bit-weight errors of up to 18% of a step at the 15 to 16 transition. Sizing the steering switches by bit weight changed nothing. Every bit and the reference are repeated single-finger units of W = 2 um and L = 8 um.
+
+Hold bench that measured the preamplifier
+   The first hold bench ran without the boost and kept release 1 inside the record, so it read the preamplifier's slow settling (145 mV at S2) rather than the hold. It now starts after release 1 and compares with an awake channel.
+
+Preamplifier floorplan as a strip
+   One row of 31 sink fingers at L = 20 um made the cell 631.6 by 43.3 um. The sink and its boost fingers are folded into four rows of eight below the routing channel, which gives 169.4 by 59.6 um.
+
+No lane for the cascode source
+   Right-aligning the filter row put its four small devices over the bleed and cascode, and their lanes took every free position in the cascode's strap window. The filter row starts at the signal row's left end, over the input device.

@@ -323,7 +323,12 @@ foreach cell $lower {
     }
 }
 
-set all_nets [lsort -unique [concat $ports cascode_source boost_drain boost_sink_drain feed_gate hold_b]]
+# feed_gate holds its level on Cfeed alone after release 1, so its track lies between the
+# supplies, away from hold and hold_b, whose unequal coupling would step it by millivolts
+set all_nets {boost boost_drain boost_sink_drain hold hold_b rep_pre out in cascode_source vcasn vbl vbp vsinkb vsink fb vfeedb vfeed vss feed_gate vdda}
+if {[lsort $all_nets] ne [lsort -unique [concat $ports cascode_source boost_drain boost_sink_drain feed_gate hold_b]]} {
+    error "the track list and the preamplifier's nets differ"
+}
 set channel [nm [expr {2.0 + [llength $all_nets] * $track_pitch}]]
 
 load preamp

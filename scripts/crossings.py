@@ -90,8 +90,9 @@ def render(config, runs, benches, commit):
 
     out = ["Crossings", "=========", "",
            "Each block's shortest bench was run once at each crossing of process, supply, temperature and passives "
-           "that the sign-off corners leave out. These runs are made by ``make crossings``, never by CI, and every figure "
-           f"comes from the schematic. The run was made on commit {commit}.", ""]
+           "that the sign-off corners leave out. These runs are made by ``make crossings``, never by CI. Every figure "
+           "comes from the schematic, with the preamplifier extracted from its layout. "
+           f"The run was made on commit {commit}.", ""]
     out += list_table(["Crossing", "Process", "vdda", "vddd", "Temperature", "Passives"],
                       [[f"``{corner['name']}``", corner["process"], f"{corner['vdd']} V",
                         f"{corner.get('params', {}).get('vddd', corner['vdd'])} V", f"{corner['temp']} C",

@@ -35,12 +35,12 @@ C {devices/lab_pin.sym} 300 -280 0 1 {name=l8 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 300 -220 0 1 {name=l9 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 280 -250 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {pair and loads} 700 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -500 0 0 {name=R3 W=0.69 L=39 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -500 0 0 {name=R3 W=0.69 L=41 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -530 0 1 {name=l11 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 700 -470 0 1 {name=l12 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 680 -500 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {18k, absolute, so that it tracks Cf over the passives corners} 750 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -500 0 0 {name=R4 W=0.69 L=39 model=res_high_po spiceprefix=X mult=1}
+T {19k, absolute, so that it tracks Cf over the passives corners} 750 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 -500 0 0 {name=R4 W=0.69 L=41 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -530 0 1 {name=l14 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1000 -470 0 1 {name=l15 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 980 -500 0 0 {name=l16 sig_type=std_logic lab=vss}
