@@ -155,7 +155,7 @@ The first cut, the whole channel at typical on the schematic, was reviewed as bu
    * - R-10
      - With 31 equal current steps the trim steps are unequal in charge, because the peak compresses 13% between 0.35 and 2.15 fC. The largest step read 0.0446 fC with a span of 0.629 fC.
      - serious
-     - FIX_R10
+     - Each code's offset is converted to charge through the simulated curve. The discri pair runs at W/L 5 without degeneration, and every DAC bit and its reference are repeated single-finger units, so the current steps are equal within 0.8%. The compression left, about a third of it in the preamplifier, keeps the largest step near 0.041 fC, an unmet row after three recorded attempts.
      - ``trim`` rows at every corner, and the firing-charge searches at codes 0, 15, 16 and 31 printed beside the DC table.
    * - R-11
      - The measurement tests passed with three planted slips in the measurement (the falling edge of ``hit`` counted, ``wake_us`` in nanoseconds, ``errors`` doubled), and ``abs()`` hid a negative trim step.
@@ -185,7 +185,7 @@ The first cut, the whole channel at typical on the schematic, was reviewed as bu
    * - R-16
      - At ss_cold the discri's CMOS hold switches barely conducted near mid-rail, and ``vcm`` could not sink their current, so the signal gate sat 47 mV off ``vcm`` and about 1.5 fC froze at release 3.
      - serious
-     - FIX_R16
+     - Both discri gates are held to a buffered copy of ``vcm`` that sinks and sources, through lvt switches that conduct near mid-rail at 1.7 V and -40 C. An equalising switch joins the two gates for about 25 ns after the hold switches open, and release 2 lasts 8 cycles.
      - ``wake`` at ss_cold, and the hold bench.
 
 Cases from a second reading of the plan

@@ -86,3 +86,6 @@ Preamplifier floorplan as a strip
 
 No lane for the cascode source
    Right-aligning the filter row put its four small devices over the bleed and cascode, and their lanes took every free position in the cascode's strap window. The filter row starts at the signal row's left end, over the input device.
+
+Wake-up slowed by the drawn preamplifier
+   With the preamplifier extracted, the threshold settled 3.17 us after ``en`` at tt and 3.79 us at ss_cold, against 1.39 us on the schematic. The Mf gate node ``feed_gate`` coupled 4.5 fF to ``hold_b`` and 2.1 fF to ``hold``, whose opposite edges at release 1 stepped it by a few millivolts. The step decayed through the gate filter over about a microsecond, so ``out`` was still 1.9 mV high at release 3 and S2 about 20 mV high. The channel tracks are now in a fixed order that puts ``feed_gate`` between ``vss`` and ``vdda``, which cuts the couplings to 1.2 and 0.3 fF, and the wake-up is 1.39 to 1.40 us at tt and ss_cold again.
