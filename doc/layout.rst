@@ -18,6 +18,8 @@ The signal row stands on the channel. It runs from the input device through the 
 
 The sink array is four rows of nfet_01v8 fingers of W = 0.84 um and L = 20 um, with each guard ring on the side towards the channel. Three rows are one diffusion of eight fingers each, all of them the same generated cell. The second row from the channel holds the other seven fingers in two diffusions.
 
+The channel's tracks lie in a fixed order, checked against the schematic's nets. ``feed_gate``, the gate of Mf, holds its level on Cfeed alone after release 1, so its track lies between ``vss`` and ``vdda``, away from ``hold`` and ``hold_b``. With the tracks in alphabetical order it coupled 4.5 fF to ``hold_b`` and 2.1 fF to ``hold``, and their opposite edges at release 1 left ``out`` 1.9 mV high at release 3, which slowed the wake-up to 3.2 us at tt. In this order the couplings are 1.2 and 0.3 fF.
+
 Every device is strapped in its own first and second metal: sources low in the diffusion, drains high, gate pads joined in first metal on both rows of pads. Each terminal then drops a third-metal lane to its net's fourth-metal track in the channel, one track per net. Lanes from the filter row cross the signal row, and lanes from the lower sink rows cross the rows above them, in third metal over the straps. Lanes that run beside each other are kept 0.85 um apart, and none passes within 1.5 um of a MIM capacitor's bottom plate. Every port is labelled on its track, in the schematic's port order. The four filter devices share one diffusion, so their inner nodes (``feed1`` to ``feed3``) are diffusion only.
 
 Matching
@@ -60,26 +62,26 @@ Verification
 
 ``signoff/preamp.toml`` checks the drawn cell: DRC in the kit's KLayout deck and in Magic's full rules, LVS against ``build/xschem/preamp.spice``, extraction, and the ``pm_preamp`` row of the specification on the extracted preamplifier. The ``loops`` bench includes the whole channel. The other seven leaf cells are simulated from their schematics, which ``make layout`` writes as plain subcircuits into ``build/layout/leaves.spice``, so the bench holds no drawn cell but the preamplifier. The run's logs show the preamplifier as Magic's flat netlist (devices ``X0`` onwards, one for each finger).
 
-Results of ``signoff run signoff/preamp.toml``, which ended SIGNOFF PASS:
+Results of ``signoff run signoff/preamp.toml`` in the whole CI run of commit d7297db, which ended SIGNOFF PASS:
 
 ==============================  =============  ============
 item                            value          source
 ==============================  =============  ============
 DRC errors, KLayout and Magic   0              layout
 LVS                             match          layout
-wiring capacitance              914 fF         extracted
+wiring capacitance              907 fF         extracted
 area                            10098 um2      layout
 planted fault                   caught by LVS  layout
 ==============================  =============  ============
 
-Phase margin of the preamplifier loop (``loops.pm_preamp_deg``, whose limit in the specification is 60 deg at least), from the same run on the extracted preamplifier and from ``signoff sim signoff/preamp.toml loops --corner CORNER --schematic`` on the schematic:
+Phase margin of the preamplifier loop (``loops.pm_preamp_deg``, whose limit in the specification is 60 deg at least), from the same run on the extracted preamplifier, and from ``signoff sim signoff/preamp.toml loops --corner CORNER --schematic`` on the schematic at the commit before the channel tracks were reordered:
 
 =========  ==============  ==============
 corner     extracted       schematic
 =========  ==============  ==============
-tt         76.0 deg        80.8 deg
-ss_cold    78.9 deg        83.7 deg
-ff_hot     72.3 deg        76.1 deg
+tt         76.1 deg        80.8 deg
+ss_cold    79.0 deg        83.7 deg
+ff_hot     72.4 deg        76.1 deg
 =========  ==============  ==============
 
 The extracted cell loses 4 to 5 deg against the schematic. The largest wiring loads on the loop are 83 fF on ``cascode_source`` (most of it the input device's drain strap over its source columns) and 64 fF on ``out``. The supply and bias nets carry more (694 fF on ``vss``, 379 fF on ``vsinkb``), most of it the sink array's straps and gate lines.

@@ -35,9 +35,9 @@ Attempts
 
 1. Equal current steps, with the discri pair in weak inversion at gm/Id of about 21 /V (the first cut). Span 0.629 fC, largest step 0.0446 fC at tt (0.624 and 0.0451 fC at ff_hot). The pair's own compression was the largest share.
 2. Source degeneration of the discri pair (gm R_s about 1) with the load doubled to keep gm R_L. The compression of the pair fell, but the gain over the twelve gain conditions spread by 1.52 to 1.60 times, which the window of 77 to 117 mV/fC (10% inside the specification's 70 to 130) does not allow. Not kept.
-3. A pair at W/L 5 (lvt, L = 1.6 um) without degeneration and an absolute load, and every DAC bit and its reference built from repeated single-finger units, which removed a bit-weight error of up to 18% of a step at the 15 to 16 transition (the voltage steps are now equal within 0.8%). Span 0.610, 0.609 and 0.609 fC and largest step 0.0416, 0.0413 and 0.0426 fC at tt, ss_cold and ff_hot (``trim`` bench, schematic). This is the design as built.
+3. A pair at W/L 5 (lvt, L = 1.6 um) without degeneration and an absolute load, and every DAC bit and its reference built from repeated single-finger units, which removed a bit-weight error of up to 18% of a step at the 15 to 16 transition (the voltage steps are now equal within 0.8%). Span 0.611, 0.608 and 0.610 fC and largest step 0.0416, 0.0411 and 0.0422 fC at tt, ss_cold and ff_hot (``trim`` bench in the whole run of commit d7297db, schematic with the preamplifier extracted). This is the design as built.
 
 Result
 ------
 
-The span row is met, and the step row stays unmet, printed by every whole run with its best figure of 0.0413 fC (ss_cold) against 0.040 fC. A closing path that was not tried is a segmented DAC with separate unit currents above and below mid-code, sized to the simulated curve at each corner, or a larger feedback current in the preamplifier, which lowers the compression of ``out`` at the cost of its decay time and noise.
+The span row is met, and the step row stays unmet, printed by every whole run with its best figure of 0.0411 fC (ss_cold) against 0.040 fC. A closing path that was not tried is a segmented DAC with separate unit currents above and below mid-code, sized to the simulated curve at each corner, or a larger feedback current in the preamplifier, which lowers the compression of ``out`` at the cost of its decay time and noise.
