@@ -374,13 +374,13 @@ def _wake(folder, arguments):
         print(f"note: 10 fC at release 3 did not recover within the record: {error}")
 
 
-def _trim_table(path):
-    table = read_table(path, ["code", "baseline"], 32, False)
+def _code_table(path, column, least):
+    table = read_table(path, ["code", column], least, False)
     codes = {}
-    for code, baseline in zip(table["code"], table["baseline"]):
+    for code, value in zip(table["code"], table[column]):
         if code != round(code) or round(code) in codes:
             raise MeasureError(f"{path}: code {code} is not a whole number or comes twice")
-        codes[round(code)] = baseline
+        codes[round(code)] = value
     return codes
 
 
@@ -388,13 +388,12 @@ def _trim(folder, arguments):
     curve = read_table(folder / "trim_curve.txt", ["charge", "peak"], 2, False)
     curve = list(zip(curve["charge"], curve["peak"]))
     untrimmed = read_table(folder / "trim_untrimmed.txt", ["baseline"], 1, False)["baseline"][0]
-    span, step, thresholds = trim_figures(_trim_table(folder / "trim_codes.txt"), untrimmed, curve)
+    span, step, thresholds = trim_figures(_code_table(folder / "trim_codes.txt", "baseline", 32), untrimmed, curve)
     print(f"span_fc = {span:.6f}")
     print(f"step_fc = {step:.6f}")
 
     # firing searches beside the DC table
-    table = read_table(folder / "trim_firing.txt", ["code", "charge"], 4, False)
-    firing = {round(code): charge for code, charge in zip(table["code"], table["charge"])}
+    firing = _code_table(folder / "trim_firing.txt", "charge", 4)
     common, departure = firing_check(thresholds, firing)
     for code in CONFIRMED_CODES:
         print(f"dc_code{code}_fc = {thresholds[code]:.4f}")
@@ -403,7 +402,7 @@ def _trim(folder, arguments):
     print(f"firing_departure_fc = {departure:.4f}")
 
     # the same DAC at the fixture's own itrim, which gates nothing
-    span, step, _ = trim_figures(_trim_table(folder / "trim_codes_fixed.txt"), untrimmed, curve)
+    span, step, _ = trim_figures(_code_table(folder / "trim_codes_fixed.txt", "baseline", 32), untrimmed, curve)
     print(f"span_fixed_fc = {span:.6f}")
     print(f"step_fixed_fc = {step:.6f}")
 

@@ -541,3 +541,11 @@ def test_trim_command_needs_the_firing_table(tmp_path, capsys):
     write_trim(tmp_path, [0.039] * 31, [0.035] * 31, None)
     assert measure.main(["trim", "--dir", str(tmp_path)]) == 1
     assert "trim_firing.txt does not exist" in capsys.readouterr().out
+
+
+def test_trim_command_fails_on_a_firing_code_given_twice(tmp_path, capsys):
+    write_trim(tmp_path, [0.039] * 31, [0.035] * 31, {0: 0.45, 15: 1.03, 16: 1.07, 31: 1.66})
+    firing = tmp_path / "trim_firing.txt"
+    firing.write_text(firing.read_text() + "16 1.08\n")
+    assert measure.main(["trim", "--dir", str(tmp_path)]) == 1
+    assert "comes twice" in capsys.readouterr().out
