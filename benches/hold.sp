@@ -5,7 +5,8 @@
 
 .param vddd=1.8
 .param release2=100n
-.param release3=200n
+* release 2 lasts 8 cycles in wake_seq
+.param release3=300n
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
