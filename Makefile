@@ -12,7 +12,7 @@ CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := slow_cold fast_hot_low slow_passives_low fast_passives_high
 CROSSING_BENCHES := gain loops walk trim sleep power
 
-.PHONY: all netlists rtl sim test unit signoff crossings layout clean
+.PHONY: all netlists rtl sim test unit signoff crossings plots layout clean
 
 all: netlists rtl layout
 
@@ -76,6 +76,17 @@ crossings: all
 	done
 	$(PYTHON) scripts/crossings.py $(CROSSING_CONFIG) build/crossings $(CROSSING_BENCHES) > doc/crossings.rst
 	@cat doc/crossings.rst
+
+# the datasheet's curves, outside CI; each run folder is emptied by its own signoff sim
+DATASHEET_CONFIG := benches/datasheet.toml
+DATASHEET_CORNERS := tt,ss_cold,ff_hot
+
+plots: all
+	signoff sim -j 2 $(DATASHEET_CONFIG) pulse --corner tt
+	signoff sim -j 2 $(DATASHEET_CONFIG) enc_cdet --corner $(DATASHEET_CORNERS)
+	signoff sim -j 2 $(DATASHEET_CONFIG) trim --corner $(DATASHEET_CORNERS)
+	signoff sim $(DATASHEET_CONFIG) wake --corner tt
+	$(PYTHON) scripts/plots.py build/signoff doc
 
 clean:
 	rm -rf build
