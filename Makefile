@@ -12,7 +12,7 @@ CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := slow_cold fast_hot_low slow_passives_low fast_passives_high
 CROSSING_BENCHES := gain loops walk trim sleep power
 
-.PHONY: all netlists rtl sim test unit signoff crossings layout clean
+.PHONY: all netlists rtl sim test unit signoff crossings layout clean compare-schematics schematic-png
 
 all: netlists rtl layout
 
@@ -76,6 +76,16 @@ crossings: all
 	done
 	$(PYTHON) scripts/crossings.py $(CROSSING_CONFIG) build/crossings $(CROSSING_BENCHES) > doc/crossings.rst
 	@cat doc/crossings.rst
+
+# netlists of the schematics against a saved set, for example after a redraw
+compare-schematics: netlists
+	@test -n "$(REF)" || { echo "usage: make compare-schematics REF=folder-of-saved-netlists"; exit 1; }
+	$(PYTHON) scripts/compare_schematics.py $(REF) build/xschem $(CELLS)
+
+schematic-png: doc/preamp_schematic.png
+
+doc/preamp_schematic.png: xschem/preamp.sch scripts/schematic_png.sh
+	sh scripts/schematic_png.sh $< $@
 
 clean:
 	rm -rf build
