@@ -76,11 +76,11 @@ C {devices/lab_pin.sym} 1380 500 0 0 {name=l3 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l4 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 830 460 0 0 {name=l5 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1130 460 0 0 {name=l6 sig_type=std_logic lab=hold_b}
-C {devices/lab_wire.sym} 170 -20 0 0 {name=l7 sig_type=std_logic lab=cascode_source}
-C {devices/lab_wire.sym} 1280 540 0 0 {name=l8 sig_type=std_logic lab=feed_gate}
+C {devices/lab_wire.sym} 220 -20 0 0 {name=l7 sig_type=std_logic lab=cascode_source}
+C {devices/lab_wire.sym} 1340 540 0 0 {name=l8 sig_type=std_logic lab=feed_gate}
 C {devices/lab_pin.sym} 2220 10 0 1 {name=l9 sig_type=std_logic lab=boost_drain}
 C {devices/lab_pin.sym} 2920 370 0 1 {name=l10 sig_type=std_logic lab=boost_sink_drain}
-C {devices/lab_wire.sym} 3350 350 0 0 {name=l11 sig_type=std_logic lab=hold_b}
+C {devices/lab_wire.sym} 3410 350 0 0 {name=l11 sig_type=std_logic lab=hold_b}
 N 2060 80 2060 230 {}
 N 2060 230 2050 230 {}
 N 2180 80 2060 80 {}
@@ -92,8 +92,8 @@ N 2220 50 2220 10 {}
 N 2920 330 2920 370 {}
 N 2920 370 2920 420 {}
 N 20 -250 20 -20 {}
-N 20 -20 170 -20 {}
-N 170 -20 520 -20 {}
+N 20 -20 220 -20 {}
+N 220 -20 520 -20 {}
 N 520 -30 520 -20 {}
 N 520 -20 520 90 {}
 N 1570 -30 1570 -20 {}
@@ -116,8 +116,8 @@ N 870 490 870 500 {}
 N 870 500 1170 500 {}
 N 1170 490 1170 500 {}
 N 1170 500 1170 540 {}
-N 1170 540 1280 540 {}
-N 1280 540 1520 540 {}
+N 1170 540 1340 540 {}
+N 1340 540 1520 540 {}
 N 1420 630 1520 630 {}
 N 1520 -60 1530 -60 {}
 N 1520 540 1520 -60 {}
@@ -129,9 +129,9 @@ N 3160 390 3150 390 {}
 N 3160 470 3160 390 {}
 N 3230 320 3160 320 {}
 N 3230 470 3160 470 {}
-N 3270 350 3350 350 {}
+N 3270 350 3410 350 {}
 N 3270 440 3270 350 {}
-N 3350 350 3420 350 {}
+N 3410 350 3420 350 {}
 N 3420 -60 3430 -60 {}
 N 3420 350 3420 -60 {}
 N 480 120 -150 120 {}

@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 1630 -260 0 0 {name=l5 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} 1830 -100 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1830 280 0 0 {name=l7 sig_type=std_logic lab=hold}
 C {devices/lab_wire.sym} 290 0 0 0 {name=l8 sig_type=std_logic lab=follower}
-C {devices/lab_wire.sym} 840 -140 0 0 {name=l9 sig_type=std_logic lab=s1}
+C {devices/lab_wire.sym} 920 -140 0 0 {name=l9 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 120 -180 0 1 {name=l10 sig_type=std_logic lab=supply}
 N 120 0 120 -70 {}
 N 120 70 120 0 {}
@@ -106,8 +106,8 @@ N 800 -140 800 -230 {}
 N 800 -130 800 -140 {}
 N 820 240 680 240 {}
 N 820 250 820 240 {}
-N 840 -140 800 -140 {}
-N 1150 -140 840 -140 {}
+N 920 -140 800 -140 {}
+N 1150 -140 920 -140 {}
 N 1150 -130 1150 -140 {}
 N 1400 -140 1150 -140 {}
 N 1400 -30 1400 -140 {}
