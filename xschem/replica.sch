@@ -4,135 +4,188 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -200 -400 0 0 {name=p1 lab=vdda}
-C {devices/iopin.sym} -200 -380 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -200 -360 0 0 {name=p3 lab=bias_en}
-C {devices/ipin.sym} -200 -340 0 0 {name=p4 lab=hold_shp}
-C {devices/ipin.sym} -200 -320 0 0 {name=p5 lab=vbp}
-C {devices/ipin.sym} -200 -300 0 0 {name=p6 lab=vcasn}
-C {devices/ipin.sym} -200 -280 0 0 {name=p7 lab=vsink}
-C {devices/ipin.sym} -200 -260 0 0 {name=p8 lab=vfeed}
-C {devices/ipin.sym} -200 -240 0 0 {name=p9 lab=vbf}
-C {devices/ipin.sym} -200 -220 0 0 {name=p10 lab=vbs}
-C {devices/opin.sym} -200 -200 0 0 {name=p11 lab=rep_pre}
-C {devices/opin.sym} -200 -180 0 0 {name=p12 lab=rep_s1}
-C {devices/opin.sym} -200 -160 0 0 {name=p13 lab=rep_s2}
-C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=Mnandp1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 1 {name=l1 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l2 sig_type=std_logic lab=hold_shp}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l3 sig_type=std_logic lab=enable_b}
-C {devices/lab_pin.sym} 220 100 0 1 {name=l4 sig_type=std_logic lab=vdda}
-T {enable} 140 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=Mnandp2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 70 0 1 {name=l5 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 480 100 0 0 {name=l6 sig_type=std_logic lab=bias_en}
-C {devices/lab_pin.sym} 520 130 0 1 {name=l7 sig_type=std_logic lab=enable_b}
-C {devices/lab_pin.sym} 520 100 0 1 {name=l8 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=Mnandn1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 70 0 1 {name=l9 sig_type=std_logic lab=enable_b}
-C {devices/lab_pin.sym} 780 100 0 0 {name=l10 sig_type=std_logic lab=hold_shp}
-C {devices/lab_pin.sym} 820 130 0 1 {name=l11 sig_type=std_logic lab=nand_middle}
-C {devices/lab_pin.sym} 820 100 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=Mnandn2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 70 0 1 {name=l13 sig_type=std_logic lab=nand_middle}
-C {devices/lab_pin.sym} 1080 100 0 0 {name=l14 sig_type=std_logic lab=bias_en}
-C {devices/lab_pin.sym} 1120 130 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1120 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=Mlocalsink L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 70 0 1 {name=l17 sig_type=std_logic lab=local_drain}
-C {devices/lab_pin.sym} 1380 100 0 0 {name=l18 sig_type=std_logic lab=vbf}
-C {devices/lab_pin.sym} 1420 130 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 100 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {local gate line, 10 uA} 1340 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=Mlocalon L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 70 0 1 {name=l21 sig_type=std_logic lab=local_gate}
-C {devices/lab_pin.sym} 1680 100 0 0 {name=l22 sig_type=std_logic lab=enable}
-C {devices/lab_pin.sym} 1720 130 0 1 {name=l23 sig_type=std_logic lab=local_drain}
-C {devices/lab_pin.sym} 1720 100 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 360 0 0 {name=Mlocal L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 330 0 1 {name=l25 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 180 360 0 0 {name=l26 sig_type=std_logic lab=local_gate}
-C {devices/lab_pin.sym} 220 390 0 1 {name=l27 sig_type=std_logic lab=local_gate}
-C {devices/lab_pin.sym} 220 360 0 1 {name=l28 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 500 360 0 0 {name=Mlocaloff L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 330 0 1 {name=l29 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 480 360 0 0 {name=l30 sig_type=std_logic lab=enable}
-C {devices/lab_pin.sym} 520 390 0 1 {name=l31 sig_type=std_logic lab=local_gate}
-C {devices/lab_pin.sym} 520 360 0 1 {name=l32 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 800 360 0 0 {name=Minvp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l33 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 780 360 0 0 {name=l34 sig_type=std_logic lab=enable_b}
-C {devices/lab_pin.sym} 820 390 0 1 {name=l35 sig_type=std_logic lab=enable}
-C {devices/lab_pin.sym} 820 360 0 1 {name=l36 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 360 0 0 {name=Minvn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 330 0 1 {name=l37 sig_type=std_logic lab=enable}
-C {devices/lab_pin.sym} 1080 360 0 0 {name=l38 sig_type=std_logic lab=enable_b}
-C {devices/lab_pin.sym} 1120 390 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1120 360 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 360 0 0 {name=Mpre L=2 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 330 0 1 {name=l41 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1380 360 0 0 {name=l42 sig_type=std_logic lab=local_gate}
-C {devices/lab_pin.sym} 1420 390 0 1 {name=l43 sig_type=std_logic lab=pre_source}
-C {devices/lab_pin.sym} 1420 360 0 1 {name=l44 sig_type=std_logic lab=vdda}
-T {rep_pre, 20 times the current of the vfeed stack} 1340 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 360 0 0 {name=Mpreon L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 330 0 1 {name=l45 sig_type=std_logic lab=pre_source}
-C {devices/lab_pin.sym} 1680 360 0 0 {name=l46 sig_type=std_logic lab=enable_b}
-C {devices/lab_pin.sym} 1720 390 0 1 {name=l47 sig_type=std_logic lab=rep_pre}
-C {devices/lab_pin.sym} 1720 360 0 1 {name=l48 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 620 0 0 {name=Mpretop L=0.5 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 590 0 1 {name=l49 sig_type=std_logic lab=rep_pre}
-C {devices/lab_pin.sym} 180 620 0 0 {name=l50 sig_type=std_logic lab=rep_pre}
-C {devices/lab_pin.sym} 220 650 0 1 {name=l51 sig_type=std_logic lab=pre_middle}
-C {devices/lab_pin.sym} 220 620 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {follower density, in the 2 um units of the vfeed stack} 140 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 620 0 0 {name=Mprebottom L=0.5 W=20 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 520 590 0 1 {name=l53 sig_type=std_logic lab=pre_middle}
-C {devices/lab_pin.sym} 480 620 0 0 {name=l54 sig_type=std_logic lab=pre_middle}
-C {devices/lab_pin.sym} 520 650 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 620 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {s1 density} 440 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 620 0 0 {name=Ms1 L=2 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 590 0 1 {name=l57 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 780 620 0 0 {name=l58 sig_type=std_logic lab=local_gate}
-C {devices/lab_pin.sym} 820 650 0 1 {name=l59 sig_type=std_logic lab=s1_source}
-C {devices/lab_pin.sym} 820 620 0 1 {name=l60 sig_type=std_logic lab=vdda}
-T {rep_s1, 30 uA} 740 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 620 0 0 {name=Ms1on L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 590 0 1 {name=l61 sig_type=std_logic lab=s1_source}
-C {devices/lab_pin.sym} 1080 620 0 0 {name=l62 sig_type=std_logic lab=enable_b}
-C {devices/lab_pin.sym} 1120 650 0 1 {name=l63 sig_type=std_logic lab=rep_s1}
-C {devices/lab_pin.sym} 1120 620 0 1 {name=l64 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 620 0 0 {name=Ms1diode L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 590 0 1 {name=l65 sig_type=std_logic lab=rep_s1}
-C {devices/lab_pin.sym} 1380 620 0 0 {name=l66 sig_type=std_logic lab=rep_s1}
-C {devices/lab_pin.sym} 1420 650 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 620 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {as s1} 1340 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 620 0 0 {name=Ms2 L=2 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 590 0 1 {name=l69 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1680 620 0 0 {name=l70 sig_type=std_logic lab=local_gate}
-C {devices/lab_pin.sym} 1720 650 0 1 {name=l71 sig_type=std_logic lab=s2_source}
-C {devices/lab_pin.sym} 1720 620 0 1 {name=l72 sig_type=std_logic lab=vdda}
-T {rep_s2, 30 uA} 1640 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 880 0 0 {name=Ms2on L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 850 0 1 {name=l73 sig_type=std_logic lab=s2_source}
-C {devices/lab_pin.sym} 180 880 0 0 {name=l74 sig_type=std_logic lab=enable_b}
-C {devices/lab_pin.sym} 220 910 0 1 {name=l75 sig_type=std_logic lab=rep_s2}
-C {devices/lab_pin.sym} 220 880 0 1 {name=l76 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 880 0 0 {name=Ms2diode L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 520 850 0 1 {name=l77 sig_type=std_logic lab=rep_s2}
-C {devices/lab_pin.sym} 480 880 0 0 {name=l78 sig_type=std_logic lab=rep_s2}
-C {devices/lab_pin.sym} 520 910 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 880 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {as s2} 440 930 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 880 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 850 0 1 {name=l81 sig_type=std_logic lab=rep_pre}
-C {devices/lab_pin.sym} 800 910 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {wire} 740 930 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 880 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1100 850 0 1 {name=l83 sig_type=std_logic lab=rep_s1}
-C {devices/lab_pin.sym} 1100 910 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1400 880 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1400 850 0 1 {name=l85 sig_type=std_logic lab=rep_s2}
-C {devices/lab_pin.sym} 1400 910 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {devices/iopin.sym} -250 -500 0 1 {name=p1 lab=vdda}
+C {devices/iopin.sym} -250 420 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} -100 80 0 0 {name=p3 lab=bias_en}
+C {devices/ipin.sym} -100 -200 0 0 {name=p4 lab=hold_shp}
+C {devices/ipin.sym} -100 200 0 0 {name=p5 lab=vbp}
+C {devices/ipin.sym} -100 240 0 0 {name=p6 lab=vcasn}
+C {devices/ipin.sym} -100 280 0 0 {name=p7 lab=vsink}
+C {devices/ipin.sym} -100 320 0 0 {name=p8 lab=vfeed}
+C {devices/ipin.sym} 900 120 0 0 {name=p9 lab=vbf}
+C {devices/ipin.sym} -100 360 0 0 {name=p10 lab=vbs}
+C {devices/opin.sym} 3200 -60 0 0 {name=p11 lab=rep_pre}
+C {devices/opin.sym} 3200 -20 0 0 {name=p12 lab=rep_s1}
+C {devices/opin.sym} 3200 20 0 0 {name=p13 lab=rep_s2}
+C {sky130_fd_pr/pfet3_01v8.sym} 100 -300 0 0 {name=Mnandp1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 380 -300 0 0 {name=Mnandp2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 240 -80 0 0 {name=Mnandn1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 240 80 0 0 {name=Mnandn2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 120 0 0 {name=Mlocalsink L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 -80 0 0 {name=Mlocalon L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 -300 0 0 {name=Mlocal L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1250 -300 0 0 {name=Mlocaloff L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 650 -300 0 0 {name=Minvp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 650 -80 0 0 {name=Minvn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1650 -300 0 0 {name=Mpre L=2 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
+T {rep_pre, 20 times the current
+of the vfeed stack} 1765 -325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1650 -150 0 0 {name=Mpreon L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1650 50 0 0 {name=Mpretop L=0.5 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8_lvt spiceprefix=X}
+T {follower density, in the 2 um
+units of the vfeed stack} 1765 25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1650 200 0 0 {name=Mprebottom L=0.5 W=20 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8_lvt spiceprefix=X}
+T {s1 density} 1765 175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2150 -300 0 0 {name=Ms1 L=2 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
+T {rep_s1, 30 uA} 2265 -325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2150 -150 0 0 {name=Ms1on L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2150 50 0 0 {name=Ms1diode L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8_lvt spiceprefix=X}
+T {as s1} 2265 25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2650 -300 0 0 {name=Ms2 L=2 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
+T {rep_s2, 30 uA} 2765 -325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2650 -150 0 0 {name=Ms2on L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2650 50 0 0 {name=Ms2diode L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8_lvt spiceprefix=X}
+T {as s2} 2765 25 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2950 250 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/capa.sym} 3050 250 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/capa.sym} 3150 250 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="wire load"}
+T {enable} 0 -460 0 0 0.3 0.3 {layer=4}
+T {local gate line, 10 uA} 950 -460 0 0 0.3 0.3 {layer=4}
+T {wire loads} 2950 120 0 0 0.2 0.2 {}
+T {not used here} -200 170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1630 -150 0 0 {name=l1 sig_type=std_logic lab=enable_b}
+C {devices/lab_pin.sym} 2130 -150 0 0 {name=l2 sig_type=std_logic lab=enable_b}
+C {devices/lab_pin.sym} 2630 -150 0 0 {name=l3 sig_type=std_logic lab=enable_b}
+C {devices/lab_wire.sym} 820 -110 0 0 {name=l4 sig_type=std_logic lab=enable}
+C {devices/lab_wire.sym} 250 -260 0 0 {name=l5 sig_type=std_logic lab=enable_b}
+C {devices/lab_wire.sym} 2450 -300 0 0 {name=l6 sig_type=std_logic lab=local_gate}
+N 210 -300 210 80 {}
+N 210 80 -100 80 {}
+N 220 80 210 80 {}
+N 360 -300 210 -300 {}
+N 670 -270 670 -110 {}
+N 670 -110 820 -110 {}
+N 820 -110 970 -110 {}
+N 970 -130 970 -110 {}
+N 970 -110 970 -80 {}
+N 970 -80 980 -80 {}
+N 1120 -300 1120 -130 {}
+N 1120 -130 970 -130 {}
+N 1230 -300 1120 -300 {}
+N 120 -260 120 -270 {}
+N 250 -260 120 -260 {}
+N 260 -260 250 -260 {}
+N 260 -110 260 -260 {}
+N 400 -270 400 -260 {}
+N 400 -260 260 -260 {}
+N 500 -300 500 -270 {}
+N 500 -270 400 -270 {}
+N 620 -300 500 -300 {}
+N 620 -80 620 -300 {}
+N 630 -300 620 -300 {}
+N 630 -80 620 -80 {}
+N -90 -300 -90 -200 {}
+N -90 -200 -100 -200 {}
+N 70 -300 -90 -300 {}
+N 70 -80 70 -300 {}
+N 80 -300 70 -300 {}
+N 220 -80 70 -80 {}
+N 1020 -50 1020 90 {}
+N 970 -300 970 -260 {}
+N 970 -260 1020 -260 {}
+N 980 -300 970 -300 {}
+N 1020 -270 1020 -260 {}
+N 1020 -260 1020 -110 {}
+N 1270 -270 1270 -260 {}
+N 1270 -260 1020 -260 {}
+N 1370 -300 1370 -270 {}
+N 1370 -270 1270 -270 {}
+N 1620 -300 1370 -300 {}
+N 1620 -260 1620 -300 {}
+N 1630 -300 1620 -300 {}
+N 1770 -300 1770 -260 {}
+N 1770 -260 1620 -260 {}
+N 2120 -300 1770 -300 {}
+N 2120 -260 2120 -300 {}
+N 2130 -300 2120 -300 {}
+N 2270 -300 2270 -260 {}
+N 2270 -260 2120 -260 {}
+N 2450 -300 2270 -300 {}
+N 2630 -300 2450 -300 {}
+N 260 50 260 -50 {}
+N 1620 160 1670 160 {}
+N 1620 200 1620 160 {}
+N 1630 200 1620 200 {}
+N 1670 160 1670 80 {}
+N 1670 170 1670 160 {}
+N 1670 -180 1670 -270 {}
+N 1620 10 1670 10 {}
+N 1620 50 1620 10 {}
+N 1630 50 1620 50 {}
+N 1670 -120 1670 -10 {}
+N 1670 -10 2950 -10 {}
+N 1670 10 1670 -10 {}
+N 1670 20 1670 10 {}
+N 2950 -60 3200 -60 {}
+N 2950 -10 2950 -60 {}
+N 2950 220 2950 -10 {}
+N 2120 10 2170 10 {}
+N 2120 50 2120 10 {}
+N 2130 50 2120 50 {}
+N 2170 -120 2170 0 {}
+N 2170 0 3050 0 {}
+N 2170 10 2170 0 {}
+N 2170 20 2170 10 {}
+N 3050 -20 3200 -20 {}
+N 3050 0 3050 -20 {}
+N 3050 220 3050 0 {}
+N 2620 10 2670 10 {}
+N 2620 50 2620 10 {}
+N 2630 50 2620 50 {}
+N 2670 -120 2670 10 {}
+N 2670 10 2670 20 {}
+N 2670 20 3150 20 {}
+N 3150 20 3200 20 {}
+N 3150 220 3150 20 {}
+N 2170 -180 2170 -270 {}
+N 2670 -180 2670 -270 {}
+N 980 120 900 120 {}
+N -250 -500 -240 -500 {}
+N -240 -500 120 -500 {}
+N 120 -500 400 -500 {}
+N 120 -330 120 -500 {}
+N 400 -500 670 -500 {}
+N 400 -330 400 -500 {}
+N 670 -500 1020 -500 {}
+N 670 -330 670 -500 {}
+N 1020 -500 1270 -500 {}
+N 1020 -330 1020 -500 {}
+N 1270 -500 1670 -500 {}
+N 1270 -330 1270 -500 {}
+N 1670 -500 2170 -500 {}
+N 1670 -330 1670 -500 {}
+N 2170 -500 2670 -500 {}
+N 2170 -330 2170 -500 {}
+N 2670 -500 3100 -500 {}
+N 2670 -330 2670 -500 {}
+N -250 420 -240 420 {}
+N -240 420 260 420 {}
+N 260 110 260 420 {}
+N 260 420 670 420 {}
+N 670 -50 670 420 {}
+N 670 420 1020 420 {}
+N 1020 150 1020 420 {}
+N 1020 420 1670 420 {}
+N 1670 230 1670 420 {}
+N 1670 420 2170 420 {}
+N 2170 80 2170 420 {}
+N 2170 420 2670 420 {}
+N 2670 80 2670 420 {}
+N 2670 420 2950 420 {}
+N 2950 280 2950 420 {}
+N 2950 420 3050 420 {}
+N 3050 280 3050 290 {}
+N 3050 290 3050 420 {}
+N 3050 420 3100 420 {}
+N 3150 280 3150 290 {}
+N 3150 290 3050 290 {}
