@@ -55,11 +55,11 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1400 600 0 0 {name=Mfeed4 L=20 W=0.5 nf=1 mult=1
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 700 0 0 {name=Cfeed model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 T {0.8 pF, holds the switch
 charge at release near 0.1 mV} 1700 675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 850 460 0 0 {name=Mfeedbypassn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-T {filter bypass in hold} 965 435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1150 460 0 0 {name=Mfeedbypassp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 850 640 0 0 {name=Mfeedbypassn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
+T {filter bypass in hold} 965 615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1150 640 0 0 {name=Mfeedbypassp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
 T {cancels most of the nmos
-charge at release} 1265 435 0 0 0.2 0.2 {}
+charge at release} 1080 685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 3450 -60 0 0 {name=Mhold L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
 T {hold switch, about 3 kOhm} 3565 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 3250 320 0 0 {name=Mholdinvp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
@@ -74,10 +74,10 @@ C {devices/lab_pin.sym} 1380 300 0 0 {name=l1 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l2 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1380 500 0 0 {name=l3 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l4 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 830 460 0 0 {name=l5 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1130 460 0 0 {name=l6 sig_type=std_logic lab=hold_b}
+C {devices/lab_pin.sym} 830 640 0 0 {name=l5 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1130 640 0 0 {name=l6 sig_type=std_logic lab=hold_b}
 C {devices/lab_wire.sym} 220 -20 0 0 {name=l7 sig_type=std_logic lab=cascode_source}
-C {devices/lab_wire.sym} 1340 540 0 0 {name=l8 sig_type=std_logic lab=feed_gate}
+C {devices/lab_wire.sym} 1040 680 0 0 {name=l8 sig_type=std_logic lab=feed_gate}
 C {devices/lab_pin.sym} 2220 10 0 1 {name=l9 sig_type=std_logic lab=boost_drain}
 C {devices/lab_pin.sym} 2920 370 0 1 {name=l10 sig_type=std_logic lab=boost_sink_drain}
 C {devices/lab_wire.sym} 3410 350 0 0 {name=l11 sig_type=std_logic lab=hold_b}
@@ -112,16 +112,15 @@ N 2920 270 2920 250 {}
 N 1420 370 1420 330 {}
 N 1420 470 1420 430 {}
 N 1420 570 1420 530 {}
-N 870 490 870 500 {}
-N 870 500 1170 500 {}
-N 1170 490 1170 500 {}
-N 1170 500 1170 540 {}
-N 1170 540 1340 540 {}
-N 1340 540 1520 540 {}
+N 870 670 870 680 {}
+N 870 680 1040 680 {}
+N 1040 680 1170 680 {}
+N 1170 670 1420 670 {}
+N 1170 680 1170 670 {}
 N 1420 630 1520 630 {}
+N 1420 670 1420 630 {}
 N 1520 -60 1530 -60 {}
-N 1520 540 1520 -60 {}
-N 1520 630 1520 540 {}
+N 1520 630 1520 -60 {}
 N 1600 630 1520 630 {}
 N 1600 670 1600 630 {}
 N 3160 320 3160 390 {}
@@ -162,12 +161,11 @@ N 520 -310 520 -450 {}
 N 3270 -450 3650 -450 {}
 N 3270 290 3270 -450 {}
 N 870 260 700 260 {}
-N 870 410 870 260 {}
-N 870 430 870 410 {}
-N 1170 260 1170 410 {}
-N 1170 410 870 410 {}
-N 1170 430 1170 410 {}
-N 1420 260 1170 260 {}
+N 870 590 870 260 {}
+N 870 610 870 590 {}
+N 1170 590 870 590 {}
+N 1170 610 1170 590 {}
+N 1420 260 870 260 {}
 N 1420 270 1420 260 {}
 N 2180 -60 2100 -60 {}
 N 2480 300 2400 300 {}
