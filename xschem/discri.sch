@@ -82,8 +82,8 @@ C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3550 260 0 0 {name=M19 L=2.0 W=3.0 nf=2 mult
 C {sky130_fd_pr/nfet3_01v8.sym} 3420 560 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 3420 700 0 0 {name=M21 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
 T {8 uA} 3535 675 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 -520 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/capa.sym} 500 -100 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/capa.sym} 1000 -330 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/capa.sym} 560 -140 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/capa.sym} 1000 -100 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/capa.sym} 1350 -520 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/capa.sym} 1450 -520 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load"}
@@ -135,22 +135,20 @@ C {devices/lab_pin.sym} 3020 470 0 1 {name=l32 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 3280 420 0 0 {name=l33 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 3400 560 0 0 {name=l34 sig_type=std_logic lab=equalize}
 C {devices/lab_pin.sym} 3400 700 0 0 {name=l35 sig_type=std_logic lab=vbt}
-C {devices/lab_pin.sym} 500 -570 0 1 {name=l36 sig_type=std_logic lab=signal}
-C {devices/lab_pin.sym} 500 -150 0 1 {name=l37 sig_type=std_logic lab=reference}
-C {devices/lab_pin.sym} 1350 -570 0 1 {name=l38 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} 1450 -570 0 1 {name=l39 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 1450 670 0 1 {name=l40 sig_type=std_logic lab=hold_level}
-C {devices/lab_pin.sym} 250 670 0 1 {name=l41 sig_type=std_logic lab=hold_n}
-C {devices/lab_pin.sym} 2550 670 0 1 {name=l42 sig_type=std_logic lab=equalize}
-C {devices/lab_pin.sym} 2700 670 0 1 {name=l43 sig_type=std_logic lab=equalize_n}
-C {devices/lab_wire.sym} 490 -400 0 0 {name=l44 sig_type=std_logic lab=signal}
-C {devices/lab_wire.sym} 520 -260 0 0 {name=l45 sig_type=std_logic lab=reference}
-C {devices/lab_wire.sym} 850 -230 0 0 {name=l46 sig_type=std_logic lab=tail}
-C {devices/lab_wire.sym} 1990 -160 0 0 {name=l47 sig_type=std_logic lab=threshold}
-C {devices/lab_wire.sym} 2060 350 0 0 {name=l48 sig_type=std_logic lab=equalize}
-C {devices/lab_pin.sym} 2170 420 0 1 {name=l49 sig_type=std_logic lab=equalize_n}
-C {devices/lab_wire.sym} 3560 380 0 0 {name=l50 sig_type=std_logic lab=hold_level}
-C {devices/lab_pin.sym} 120 420 0 1 {name=l51 sig_type=std_logic lab=hold_n}
+C {devices/lab_pin.sym} 1350 -570 0 1 {name=l36 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 1450 -570 0 1 {name=l37 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1450 670 0 1 {name=l38 sig_type=std_logic lab=hold_level}
+C {devices/lab_pin.sym} 250 670 0 1 {name=l39 sig_type=std_logic lab=hold_n}
+C {devices/lab_pin.sym} 2550 670 0 1 {name=l40 sig_type=std_logic lab=equalize}
+C {devices/lab_pin.sym} 2700 670 0 1 {name=l41 sig_type=std_logic lab=equalize_n}
+C {devices/lab_wire.sym} 500 -400 0 0 {name=l42 sig_type=std_logic lab=signal}
+C {devices/lab_wire.sym} 270 -240 0 0 {name=l43 sig_type=std_logic lab=reference}
+C {devices/lab_wire.sym} 850 -230 0 0 {name=l44 sig_type=std_logic lab=tail}
+C {devices/lab_wire.sym} 1990 -160 0 0 {name=l45 sig_type=std_logic lab=threshold}
+C {devices/lab_wire.sym} 2060 350 0 0 {name=l46 sig_type=std_logic lab=equalize}
+C {devices/lab_pin.sym} 2170 420 0 1 {name=l47 sig_type=std_logic lab=equalize_n}
+C {devices/lab_wire.sym} 3560 380 0 0 {name=l48 sig_type=std_logic lab=hold_level}
+C {devices/lab_pin.sym} 120 420 0 1 {name=l49 sig_type=std_logic lab=hold_n}
 N 3440 670 3440 590 {}
 N 3270 260 3270 300 {}
 N 3270 300 3320 300 {}
@@ -238,12 +236,14 @@ N 1780 -110 1750 -110 {}
 N 100 -170 100 -140 {}
 N 100 -140 -100 -140 {}
 N 100 -240 100 -230 {}
-N 350 -260 350 -240 {}
-N 350 -240 100 -240 {}
-N 350 -190 350 -240 {}
-N 500 -150 500 -130 {}
-N 520 -260 350 -260 {}
-N 680 -260 520 -260 {}
+N 270 -240 100 -240 {}
+N 350 -240 270 -240 {}
+N 350 -200 350 -240 {}
+N 350 -190 350 -200 {}
+N 560 -260 560 -200 {}
+N 560 -200 350 -200 {}
+N 560 -170 560 -200 {}
+N 680 -260 560 -260 {}
 N 1020 370 1020 390 {}
 N 1320 370 1320 390 {}
 N 2420 450 2420 470 {}
@@ -253,22 +253,24 @@ N 350 -440 100 -440 {}
 N 350 -400 350 -440 {}
 N 350 -390 350 -400 {}
 N 420 370 420 390 {}
-N 490 -400 350 -400 {}
-N 500 -570 500 -550 {}
+N 500 -400 350 -400 {}
 N 720 370 720 390 {}
-N 990 -400 490 -400 {}
-N 990 -260 990 -400 {}
-N 1080 -260 990 -260 {}
+N 1000 -400 500 -400 {}
+N 1000 -370 1000 -400 {}
+N 1000 -360 1000 -370 {}
+N 1070 -370 1000 -370 {}
+N 1070 -260 1070 -370 {}
+N 1080 -260 1070 -260 {}
 N 2420 370 2420 390 {}
 N 2720 370 2720 390 {}
 N 850 -230 720 -230 {}
 N 920 -230 850 -230 {}
-N 920 -160 920 -230 {}
-N 920 -140 920 -160 {}
-N 1000 -160 920 -160 {}
-N 1000 -130 1000 -160 {}
-N 1120 -230 1120 -160 {}
-N 1120 -160 1000 -160 {}
+N 920 -220 920 -230 {}
+N 920 -140 920 -220 {}
+N 1000 -140 920 -140 {}
+N 1000 -130 1000 -140 {}
+N 1120 -230 1120 -220 {}
+N 1120 -220 920 -220 {}
 N 1820 -300 1820 -160 {}
 N 1820 -160 1820 -140 {}
 N 1990 -160 1820 -160 {}
@@ -301,21 +303,21 @@ N 3320 230 3320 120 {}
 N 3570 120 3700 120 {}
 N 3570 230 3570 120 {}
 N -210 -20 -210 820 {}
-N -210 -20 480 -20 {}
+N -210 -20 560 -20 {}
 N -210 820 -200 820 {}
 N -200 820 120 820 {}
 N 120 550 120 820 {}
 N 120 820 250 820 {}
 N 250 750 250 820 {}
 N 250 820 1450 820 {}
-N 480 -160 480 -20 {}
-N 480 -20 500 -20 {}
-N 500 -490 500 -160 {}
-N 500 -160 480 -160 {}
-N 500 -70 500 -20 {}
-N 500 -20 920 -20 {}
+N 560 -110 560 -20 {}
+N 560 -20 920 -20 {}
 N 920 -80 920 -20 {}
-N 920 -20 1000 -20 {}
+N 920 -20 980 -20 {}
+N 980 -160 980 -20 {}
+N 980 -20 1000 -20 {}
+N 1000 -300 1000 -160 {}
+N 1000 -160 980 -160 {}
 N 1000 -70 1000 -20 {}
 N 1000 -20 1350 -20 {}
 N 1350 -490 1350 -480 {}
