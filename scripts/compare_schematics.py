@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Compare two sets of xschem netlists of the same leaf cells.
-
-Each cell is compared twice: by Netgen with the kit's setup file, and line by
-line after the automatic net names of the new netlist are replaced by the
-names that the reference gives the same nets.
-"""
 import argparse
 import os
 import re
@@ -20,6 +14,8 @@ def read_lines(path):
         raw = raw.rstrip('\n')
         if raw.startswith('+') and lines:
             lines[-1] += ' ' + raw[1:].strip()
+        elif raw.startswith('*+') and lines and lines[-1].startswith('.subckt'):
+            lines[-1] += ' ' + raw[2:].strip()
         elif raw.startswith('**.subckt') or raw.startswith('**.ends'):
             lines.append(raw[2:])
         elif raw.strip() and not raw.startswith('*'):
