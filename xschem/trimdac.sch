@@ -12,8 +12,8 @@ C {devices/ipin.sym} 1010 50 0 0 {name=p5 lab=t1}
 C {devices/ipin.sym} 1650 50 0 0 {name=p6 lab=t2}
 C {devices/ipin.sym} 2290 50 0 0 {name=p7 lab=t3}
 C {devices/ipin.sym} 2930 50 0 0 {name=p8 lab=t4}
-C {devices/opin.sym} 3800 -380 0 0 {name=p9 lab=trimp}
-C {devices/opin.sym} 3800 -330 0 0 {name=p10 lab=trimn}
+C {devices/opin.sym} 3900 -330 0 0 {name=p9 lab=trimp}
+C {devices/opin.sym} 3900 -290 0 0 {name=p10 lab=trimn}
 C {sky130_fd_pr/nfet3_01v8.sym} 100 100 0 0 {name=M1[31:0] L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
 T {32 units, unit is itrim/32} 215 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 850 30 0 0 {name=M2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
@@ -47,15 +47,15 @@ C {sky130_fd_pr/nfet3_01v8.sym} 3310 -180 0 0 {name=M23 L=0.5 W=1 nf=1 mult=1 ad
 C {sky130_fd_pr/nfet3_01v8.sym} 3510 -180 0 0 {name=M24 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 3060 -30 0 0 {name=M25 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 3060 130 0 0 {name=M26 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 3650 100 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/capa.sym} 3800 100 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/capa.sym} 3650 -120 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/capa.sym} 3800 -120 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
 T {reference} 0 -420 0 0 0.3 0.3 {layer=4}
 T {bit 0} 450 -420 0 0 0.3 0.3 {layer=4}
 T {bit 1} 1090 -420 0 0 0.3 0.3 {layer=4}
 T {bit 2} 1730 -420 0 0 0.3 0.3 {layer=4}
 T {bit 3} 2370 -420 0 0 0.3 0.3 {layer=4}
 T {bit 4} 3010 -420 0 0 0.3 0.3 {layer=4}
-T {wire loads} 3650 -250 0 0 0.2 0.2 {}
+T {wire loads} 3620 10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 830 30 0 0 {name=l1 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 1470 30 0 0 {name=l2 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 2110 30 0 0 {name=l3 sig_type=std_logic lab=itrim}
@@ -153,31 +153,32 @@ N 3080 0 3380 0 {}
 N 3080 100 3080 0 {}
 N 3380 -180 3490 -180 {}
 N 3380 0 3380 -180 {}
-N 970 -230 1610 -230 {}
-N 970 -210 970 -230 {}
-N 1610 -230 2250 -230 {}
-N 1610 -210 1610 -230 {}
-N 2250 -230 2890 -230 {}
-N 2250 -210 2250 -230 {}
-N 2890 -230 3530 -230 {}
-N 2890 -210 2890 -230 {}
-N 3530 -330 3800 -330 {}
-N 3530 -230 3530 -330 {}
-N 3530 -210 3530 -230 {}
-N 3800 70 3800 -330 {}
-N 770 -240 1410 -240 {}
-N 770 -210 770 -240 {}
-N 1410 -240 2050 -240 {}
-N 1410 -210 1410 -240 {}
-N 2050 -240 2690 -240 {}
-N 2050 -210 2050 -240 {}
-N 2690 -240 3330 -240 {}
-N 2690 -210 2690 -240 {}
-N 3330 -240 3650 -240 {}
-N 3330 -210 3330 -240 {}
-N 3650 -380 3800 -380 {}
-N 3650 -240 3650 -380 {}
-N 3650 70 3650 -240 {}
+N 970 -290 1610 -290 {}
+N 970 -210 970 -290 {}
+N 1610 -290 2250 -290 {}
+N 1610 -210 1610 -290 {}
+N 2250 -290 2890 -290 {}
+N 2250 -210 2250 -290 {}
+N 2890 -290 3530 -290 {}
+N 2890 -210 2890 -290 {}
+N 3530 -290 3800 -290 {}
+N 3530 -210 3530 -290 {}
+N 3800 -290 3890 -290 {}
+N 3800 -150 3800 -290 {}
+N 3890 -290 3900 -290 {}
+N 770 -330 1410 -330 {}
+N 770 -210 770 -330 {}
+N 1410 -330 2050 -330 {}
+N 1410 -210 1410 -330 {}
+N 2050 -330 2690 -330 {}
+N 2050 -210 2050 -330 {}
+N 2690 -330 3330 -330 {}
+N 2690 -210 2690 -330 {}
+N 3330 -330 3650 -330 {}
+N 3330 -210 3330 -330 {}
+N 3650 -330 3890 -330 {}
+N 3650 -150 3650 -330 {}
+N 3890 -330 3900 -330 {}
 N -200 -460 -190 -460 {}
 N -190 -460 520 -460 {}
 N 520 -460 1160 -460 {}
@@ -214,8 +215,8 @@ N 3080 160 3080 300 {}
 N 3080 300 3430 300 {}
 N 3430 60 3430 300 {}
 N 3430 300 3650 300 {}
-N 3650 130 3650 140 {}
-N 3650 140 3650 300 {}
+N 3650 -90 3650 -80 {}
+N 3650 -80 3650 300 {}
 N 3650 300 3700 300 {}
-N 3800 130 3800 140 {}
-N 3800 140 3650 140 {}
+N 3800 -90 3800 -80 {}
+N 3800 -80 3650 -80 {}
