@@ -3,7 +3,7 @@
 set -eu
 schematic=$1
 png=$2
-width=${3:-3600}
+width=${3:-4800}
 
 command -v xschem >/dev/null || { echo "no xschem"; exit 1; }
 command -v rsvg-convert >/dev/null || { echo "no rsvg-convert (Debian package librsvg2-bin)"; exit 1; }

@@ -63,7 +63,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 3500 20 0 0 {name=M22 L=0.25 W=0.84 nf=1 mult=1 
 C {sky130_fd_pr/nfet3_01v8.sym} 3500 170 0 0 {name=M23 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
 T {first stage} 0 -620 0 0 0.3 0.3 {layer=4}
 T {second stage} 1150 -620 0 0 0.3 0.3 {layer=4}
-T {output stage} 2450 -620 0 0 0.3 0.3 {layer=4}
+T {output stage} 2440 -620 0 0 0.3 0.3 {layer=4}
 T {hysteresis} 850 -100 0 0 0.3 0.3 {layer=4}
 T {power-down} 3400 -60 0 0 0.3 0.3 {layer=4}
 C {devices/lab_pin.sym} 310 -150 0 0 {name=l1 sig_type=std_logic lab=vbc}

@@ -145,19 +145,19 @@ C {sky130_fd_pr/pfet3_01v8.sym} 6450 820 0 0 {name=M112 L=0.3 W=1.68 nf=1 mult=1
 C {sky130_fd_pr/nfet3_01v8.sym} 6450 1020 0 0 {name=M113 L=0.3 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 6700 1020 0 0 {name=M114 L=0.3 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 6850 1060 0 0 {name=Cw22 m=1 value=5f footprint=1206 device="wire load"}
-T {bias_en shifter} 0 -330 0 0 0.3 0.3 {layer=4}
-T {boost shifter} 1250 -330 0 0 0.3 0.3 {layer=4}
-T {hold_pre shifter} 2500 -330 0 0 0.3 0.3 {layer=4}
-T {hold_shp shifter} 3750 -330 0 0 0.3 0.3 {layer=4}
-T {hold_cpl shifter} 5000 -330 0 0 0.3 0.3 {layer=4}
+T {bias_en shifter} -40 -330 0 0 0.3 0.3 {layer=4}
+T {boost shifter} 1230 -330 0 0 0.3 0.3 {layer=4}
+T {hold_pre shifter} 2450 -330 0 0 0.3 0.3 {layer=4}
+T {hold_shp shifter} 3700 -330 0 0 0.3 0.3 {layer=4}
+T {hold_cpl shifter} 4950 -330 0 0 0.3 0.3 {layer=4}
 T {t0 shifter} 0 570 0 0 0.3 0.3 {layer=4}
 T {t1 shifter} 1250 570 0 0 0.3 0.3 {layer=4}
 T {t2 shifter} 2500 570 0 0 0.3 0.3 {layer=4}
 T {t3 shifter} 3750 570 0 0 0.3 0.3 {layer=4}
 T {t4 shifter} 5000 570 0 0 0.3 0.3 {layer=4}
-T {start: bias start phase, hold_pre without boost} 6350 -330 0 0 0.3 0.3 {layer=4}
-T {glitch-free because boost is released after hold_pre} 6350 -300 0 0 0.2 0.2 {}
-T {compare: the comparator output is released with the coupling, so that it stays low through the wake-up} 6350 570 0 0 0.3 0.3 {layer=4}
+T {start: bias start phase, hold_pre without boost} 6480 -330 0 0 0.3 0.3 {layer=4}
+T {glitch-free because boost is released after hold_pre} 6480 -300 0 0 0.2 0.2 {}
+T {compare: the comparator output is released with the coupling, so that it stays low through the wake-up} 6480 570 0 0 0.3 0.3 {layer=4}
 C {devices/lab_pin.sym} 6430 -230 0 0 {name=l1 sig_type=std_logic lab=boost}
 C {devices/lab_pin.sym} 6430 -80 0 0 {name=l2 sig_type=std_logic lab=hold_pre_x}
 C {devices/lab_pin.sym} 6430 120 0 0 {name=l3 sig_type=std_logic lab=boost}

@@ -93,12 +93,12 @@ C {devices/capa.sym} 250 720 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="w
 C {devices/capa.sym} 2550 720 0 0 {name=Cw9 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/capa.sym} 2700 720 0 0 {name=Cw10 m=1 value=2f footprint=1206 device="wire load"}
 T {coupling} 0 -680 0 0 0.3 0.3 {layer=4}
-T {pair and loads} 700 -680 0 0 0.3 0.3 {layer=4}
+T {pair and loads} 730 -680 0 0 0.3 0.3 {layer=4}
 T {threshold} 1450 -680 0 0 0.3 0.3 {layer=4}
 T {trim cascodes} 2150 -680 0 0 0.3 0.3 {layer=4}
-T {hold switches} 0 160 0 0 0.3 0.3 {layer=4}
-T {equalizer, opens about 25 ns after the hold switches} 1550 160 0 0 0.3 0.3 {layer=4}
-T {hold level buffer} 3250 160 0 0 0.3 0.3 {layer=4}
+T {hold switches} -20 160 0 0 0.3 0.3 {layer=4}
+T {equalizer, opens about 25 ns after the hold switches} 1480 160 0 0 0.3 0.3 {layer=4}
+T {hold level buffer} 3330 160 0 0 0.3 0.3 {layer=4}
 T {wire loads} 1330 -620 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 350 -310 0 1 {name=l1 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 330 -360 0 0 {name=l2 sig_type=std_logic lab=vss}

@@ -65,11 +65,11 @@ T {hold switch, about 3 kOhm} 3565 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 3250 320 0 0 {name=Mholdinvp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
 T {hold inverter} 3365 295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 3250 470 0 0 {name=Mholdinvn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-T {input and cascode} 400 -420 0 0 0.3 0.3 {layer=4}
+T {input and cascode} 340 -420 0 0 0.3 0.3 {layer=4}
 T {feedback} 1450 -420 0 0 0.3 0.3 {layer=4}
 T {boost} 2100 -420 0 0 0.3 0.3 {layer=4}
 T {sinks} 2450 200 0 0 0.3 0.3 {layer=4}
-T {hold switch} 3250 -420 0 0 0.3 0.3 {layer=4}
+T {hold switch} 3280 -420 0 0 0.3 0.3 {layer=4}
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l1 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l2 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1380 500 0 0 {name=l3 sig_type=std_logic lab=vdda}

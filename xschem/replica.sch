@@ -50,8 +50,8 @@ C {devices/capa.sym} 2950 250 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="
 C {devices/capa.sym} 3050 250 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
 C {devices/capa.sym} 3150 250 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="wire load"}
 T {enable} 0 -460 0 0 0.3 0.3 {layer=4}
-T {local gate line, 10 uA} 950 -460 0 0 0.3 0.3 {layer=4}
-T {wire loads} 2950 120 0 0 0.2 0.2 {}
+T {local gate line, 10 uA} 1030 -460 0 0 0.3 0.3 {layer=4}
+T {wire loads} 2960 120 0 0 0.2 0.2 {}
 T {not used here} -200 170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1630 -150 0 0 {name=l1 sig_type=std_logic lab=enable_b}
 C {devices/lab_pin.sym} 2130 -150 0 0 {name=l2 sig_type=std_logic lab=enable_b}

@@ -54,11 +54,11 @@ C {devices/capa.sym} 420 330 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="w
 C {devices/capa.sym} 680 330 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="wire load"}
 C {devices/capa.sym} 1480 330 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="wire load"}
 C {devices/capa.sym} 1730 330 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="wire load"}
-T {source follower} 0 -380 0 0 0.3 0.3 {layer=4}
-T {first stage} 560 -380 0 0 0.3 0.3 {layer=4}
-T {second stage} 1610 -380 0 0 0.3 0.3 {layer=4}
+T {source follower} -40 -380 0 0 0.3 0.3 {layer=4}
+T {first stage} 500 -380 0 0 0.3 0.3 {layer=4}
+T {second stage} 1540 -380 0 0 0.3 0.3 {layer=4}
 T {hold switches} 700 180 0 0 0.3 0.3 {layer=4}
-T {wire loads} 170 250 0 0 0.2 0.2 {}
+T {wire loads} 210 250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 280 40 0 0 {name=l1 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 -260 0 0 {name=l2 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l3 sig_type=std_logic lab=vss}

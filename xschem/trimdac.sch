@@ -55,7 +55,7 @@ T {bit 1} 1090 -420 0 0 0.3 0.3 {layer=4}
 T {bit 2} 1730 -420 0 0 0.3 0.3 {layer=4}
 T {bit 3} 2370 -420 0 0 0.3 0.3 {layer=4}
 T {bit 4} 3010 -420 0 0 0.3 0.3 {layer=4}
-T {wire loads} 3620 10 0 0 0.2 0.2 {}
+T {wire loads} 3660 10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 830 30 0 0 {name=l1 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 1470 30 0 0 {name=l2 sig_type=std_logic lab=itrim}
 C {devices/lab_pin.sym} 2110 30 0 0 {name=l3 sig_type=std_logic lab=itrim}
