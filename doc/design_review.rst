@@ -140,7 +140,7 @@ The first cut, the whole channel at typical on the schematic, was reviewed as bu
    * - R-7
      - Gain read 59 to 68 mV/fC and peaking 25 to 35 ns, against 70 to 130 mV/fC and about 25 ns.
      - serious
-     - Shaper capacitors and discri load resized, and the gain centred again after the preamplifier changed.
+     - Shaper capacitors and discri load resized, and the gain centred again after the preamplifier changed. Once the preamplifier was drawn, the peaking had risen to 27 to 31 ns at tt, so C1, C2 and R4 of the shaper were cut, which gives 25.1 ns at tt and 27 C with 2 fC.
      - ``gain`` at every corner, both temperatures and both leakages.
    * - R-8
      - ENC read 1495 e at tt once the deck saved its noise vectors, against 1200 e.
