@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once at each crossing of process, supply, temperature and passives that the sign-off corners leave out. These runs are made by ``make crossings``, never by CI. Every figure comes from the schematic, with the preamplifier extracted from its layout. The run was made on commit e77d6a3.
+Each block's shortest bench was run once at each crossing of process, supply, temperature and passives that the sign-off corners leave out. These runs are made by ``make crossings``, never by CI. Every figure comes from the schematic, with the preamplifier extracted from its layout. The run was made on commit 4233764.
 
 .. list-table::
    :header-rows: 1
@@ -77,24 +77,24 @@ A range gives the least and the greatest value where the bench prints one for ea
    * - ``gain.gain_mv_fc``
      - at least 70, at most 130
      - mV/fC
-     - 96.544 to 108.07
-     - 76.314 to 81.674
-     - 77.872 to 84.663
-     - 98.962 to 110.12
+     - 101.21 to 111.39
+     - 74.416 to 79.329
+     - 74.927 to 80.64
+     - 105.8 to 115.85
    * - ``gain.peaking_ns``
      - recorded
      - ns
-     - 30.525
-     - 27.765
-     - 27.267
-     - 29.73
+     - 25.681
+     - 24.267
+     - 24.158
+     - 25.142
    * - ``gain.threshold_fc``
      - recorded
      - fC
-     - 1.057
-     - 1.1478
-     - 1.0818
-     - 1.0902
+     - 1.0083
+     - 1.177
+     - 1.1244
+     - 1.0197
    * - ``gain.level_in_0na``
      - recorded
      - V
@@ -120,30 +120,30 @@ A range gives the least and the greatest value where the bench prints one for ea
      - recorded
      - V
      - 0.67824
-     - 0.5732
-     - 0.62598
+     - 0.57319
+     - 0.62597
      - 0.62875
    * - ``gain.level_s1_0na``
      - recorded
      - V
      - 0.65339
-     - 0.65784
-     - 0.66568
+     - 0.6578
+     - 0.66567
      - 0.6437
    * - ``gain.level_s2_gate_0na``
      - recorded
      - V
-     - 0.67619
-     - 0.58267
-     - 0.63016
-     - 0.62998
+     - 0.67631
+     - 0.58194
+     - 0.62992
+     - 0.6299
    * - ``gain.level_s2_0na``
      - recorded
      - V
-     - 0.75981
-     - 0.307
-     - 0.4999
-     - 0.57966
+     - 0.74982
+     - 0.33864
+     - 0.51529
+     - 0.58564
    * - ``gain.level_in_100na``
      - recorded
      - V
@@ -175,80 +175,80 @@ A range gives the least and the greatest value where the bench prints one for ea
    * - ``gain.level_s1_100na``
      - recorded
      - V
-     - 0.62423
-     - 0.62243
+     - 0.62424
+     - 0.62241
      - 0.62928
      - 0.6163
    * - ``gain.level_s2_gate_100na``
      - recorded
      - V
-     - 0.67471
-     - 0.57981
+     - 0.67497
+     - 0.57949
      - 0.62783
-     - 0.62853
+     - 0.6286
    * - ``gain.level_s2_100na``
      - recorded
      - V
-     - 0.85978
-     - 0.42348
-     - 0.62253
-     - 0.67338
+     - 0.83764
+     - 0.44182
+     - 0.62316
+     - 0.66803
    * - ``loops.pm_preamp_deg``
      - at least 60
      - deg
      - 78.966
-     - 72.219
-     - 72.541
-     - 78.639
+     - 72.203
+     - 72.526
+     - 78.647
    * - ``loops.pm_shaper1_deg``
      - at least 60
      - deg
-     - 91.072
-     - 95.573
-     - 96.486
-     - 90.151
+     - 95.09
+     - 101.48
+     - 102.17
+     - 94.282
    * - ``loops.pm_shaper2_deg``
      - at least 60
      - deg
-     - 105.34
-     - 113.01
-     - 107.76
-     - 107.28
+     - 103.98
+     - 97.63
+     - 91.845
+     - 109.72
    * - ``walk.walk_ns``
      - at most 15
      - ns
-     - 10.11 to 10.492
-     - 9 to 9.5165
-     - 8.9941 to 9.3231
-     - 9.4797 to 9.8851
+     - 8.5011 to 8.8572
+     - 7.6905 to 7.9936
+     - 7.8802 to 7.9931
+     - 8.0007 to 8.451
    * - ``trim.span_fc``
      - at least 0.6
      - fC
-     - 0.60791
-     - 0.61225
-     - 0.60941
-     - 0.6105
+     - 0.60926
+     - 0.61315
+     - 0.60938
+     - 0.60814
    * - ``trim.step_fc``
      - at most 0.04
      - fC
-     - 0.041067 (missed)
-     - 0.041835 (missed)
-     - 0.041573 (missed)
-     - 0.04222 (missed)
+     - 0.040377 (missed)
+     - 0.041734 (missed)
+     - 0.04133 (missed)
+     - 0.041416 (missed)
    * - ``trim.span_fixed_fc``
      - recorded
      - fC
-     - 0.65645
-     - 0.70997
-     - 0.67092
-     - 0.66997
+     - 0.62965
+     - 0.73045
+     - 0.69898
+     - 0.62586
    * - ``trim.step_fixed_fc``
      - recorded
      - fC
-     - 0.044498
-     - 0.049589
-     - 0.045842
-     - 0.046394
+     - 0.041794
+     - 0.050537
+     - 0.047848
+     - 0.042691
    * - ``sleep.idd_ua``
      - at most 2
      - uA
@@ -266,7 +266,7 @@ A range gives the least and the greatest value where the bench prints one for ea
    * - ``power.power_mw``
      - recorded
      - mW
-     - 0.64548
+     - 0.64552
      - 0.67939
      - 0.68223
-     - 0.7446
+     - 0.74461
