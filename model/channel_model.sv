@@ -1,0 +1,330 @@
+`timescale 1ns / 1ps
+
+module channel_model #(
+    parameter int BIAS_START_CYCLES = 16,
+    parameter int SETTLE_CYCLES = 16,
+    parameter int RELEASE1_CYCLES = 13,
+    parameter int RELEASE2_CYCLES = 8,
+    parameter int RELEASE3_CYCLES = 4
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic [4:0] trim,
+    input  real        leakage_na,
+    output logic       hit,
+    output logic       ready,
+    output real        dp_dn
+);
+
+  localparam real STEP_NS = 0.1;
+  localparam real INPUT_PF = 6.5;
+  localparam real BOOST_RATIO = 31.0;
+  localparam int PULSE_SLOTS = 64;
+
+  // parameters from block simulations; defaults are tt, model bench run of channel.toml at 27 C
+  real charge_gain_0na_mv_fc = 4.0;
+  real charge_gain_100na_mv_fc = 3.9;
+  real tau_feedback_0na_ns = 9.7;
+  real tau_feedback_100na_ns = 8.3;
+  real preamp_rise_ns = 5.0;
+  real shaper1_gain = -2.3;
+  real shaper1_tau_ns = 9.6;
+  real shaper2_gain = -2.5;
+  real shaper2_tau_ns = 10.1;
+  real coupling_gain = 0.9;
+  real coupling_tau_ns = 1000.0;
+  real discri_gain = 3.9;
+  real discri_swing_mv = 300.0;
+  real baseline_centre_mv = -95.0;
+  real trim_unit_mv = 0.9;
+  real trip_mv = 0.0;
+  real hysteresis_mv = 2.0;
+  real comparator_delay_ns = 4.0;
+  real bias_tau_ns = 100.0;
+  real in_sleep_depth_v = 1.2;
+  real in_boost_tau_ns = 50.0;
+  real out_residue_mv = 0.58;
+  real s2_residue_mv = 6.7;
+  real out_residue_tau_ns = 95.0;
+
+  // sequencer and the cells that decode it
+  logic bias_en, boost, hold_pre, hold_shp, hold_cpl;
+  logic replica_on, compare;
+
+  wake_seq #(
+      .BIAS_START_CYCLES(BIAS_START_CYCLES),
+      .SETTLE_CYCLES    (SETTLE_CYCLES),
+      .RELEASE1_CYCLES  (RELEASE1_CYCLES),
+      .RELEASE2_CYCLES  (RELEASE2_CYCLES),
+      .RELEASE3_CYCLES  (RELEASE3_CYCLES)
+  ) sequencer (
+      .clk     (clk),
+      .rst_n   (rst_n),
+      .en      (en),
+      .bias_en (bias_en),
+      .boost   (boost),
+      .hold_pre(hold_pre),
+      .hold_shp(hold_shp),
+      .hold_cpl(hold_cpl),
+      .ready   (ready)
+  );
+
+  assign replica_on = bias_en & hold_shp;
+  assign compare = bias_en & !hold_cpl;
+
+  // state, in volts from the awake operating point
+  real bias_level;
+  real in_departure;
+  real residue_scale;
+  real out_fast, out_signal, out_residue;
+  real s1, s2, s2_residue;
+  real coupled, gate;
+  real threshold_fc;
+  logic decision, fired;
+  logic params_ready = 1'b0;
+
+  real pulse_start[PULSE_SLOTS];
+  real pulse_charge[PULSE_SLOTS];
+  int pulse_next = 0;
+  real pulses_until = -1.0;
+
+  task automatic inject(input real charge_fc);
+    pulse_start[pulse_next] = $realtime;
+    pulse_charge[pulse_next] = charge_fc;
+    pulse_next = (pulse_next + 1) % PULSE_SLOTS;
+    if ($realtime + 10.0 > pulses_until) pulses_until = $realtime + 10.0;
+  endtask
+
+  // triangle of 10 ns base and 1 ns rise, charge in fC, current in uA (fC/ns)
+  function automatic real triangle(input real age_ns, input real charge_fc);
+    real peak;
+    peak = 0.2 * charge_fc;
+    if (age_ns < 0.0 || age_ns >= 10.0) return 0.0;
+    if (age_ns < 1.0) return peak * age_ns;
+    return peak * (10.0 - age_ns) / 9.0;
+  endfunction
+
+  function automatic real input_current(input real now_ns);
+    real total;
+    total = 0.0;
+    if (now_ns > pulses_until) return 0.0;
+    for (int slot = 0; slot < PULSE_SLOTS; slot++)
+      if (pulse_charge[slot] != 0.0) total += triangle(now_ns - pulse_start[slot], pulse_charge[slot]);
+    return total;
+  endfunction
+
+  function automatic real approach(input real value, input real target, input real tau_ns);
+    if (tau_ns <= 0.0) return target;
+    return target + (value - target) * $exp(-STEP_NS / tau_ns);
+  endfunction
+
+  function automatic real tanh(input real x);
+    real e;
+    if (x > 20.0) return 1.0;
+    if (x < -20.0) return -1.0;
+    e = $exp(2.0 * x);
+    return (e - 1.0) / (e + 1.0);
+  endfunction
+
+  function automatic real atanh(input real x);
+    return 0.5 * $ln((1.0 + x) / (1.0 - x));
+  endfunction
+
+  // leakage moves the feedback transistor's current, so its gm and the charge gain
+  // are interpolated between the two leakages that the block deck simulates
+  function automatic real leakage_share();
+    real share;
+    share = leakage_na / 100.0;
+    return share < 0.0 ? 0.0 : share;
+  endfunction
+
+  function automatic real charge_gain_v_fc();
+    return 1e-3 * (charge_gain_0na_mv_fc + (charge_gain_100na_mv_fc - charge_gain_0na_mv_fc) * leakage_share());
+  endfunction
+
+  function automatic real tau_feedback_ns();
+    real rate;
+    rate = 1.0 / tau_feedback_0na_ns + (1.0 / tau_feedback_100na_ns - 1.0 / tau_feedback_0na_ns) * leakage_share();
+    return 1.0 / rate;
+  endfunction
+
+  function automatic real baseline_v();
+    return 1e-3 * (baseline_centre_mv + (2.0 * trim - 31.0) * trim_unit_mv);
+  endfunction
+
+  function automatic real discri(input real gate_v);
+    real swing;
+    swing = 1e-3 * discri_swing_mv;
+    return swing * tanh(discri_gain * gate_v / swing);
+  endfunction
+
+  // gate peak of a 1 fC charge through the settled chain, without the coupling's slow decay
+  function automatic real gate_peak_per_fc();
+    real fast, out, stage1, stage2, peak, tau;
+    fast = 0.0;
+    out = 0.0;
+    stage1 = 0.0;
+    stage2 = 0.0;
+    peak = 0.0;
+    tau = tau_feedback_ns();
+    for (int step = 0; step < 3000; step++) begin
+      fast = approach(fast, charge_gain_v_fc() * tau * triangle((step + 0.5) * STEP_NS, 1.0), tau);
+      out = approach(out, fast, preamp_rise_ns);
+      stage1 = approach(stage1, shaper1_gain * out, shaper1_tau_ns);
+      stage2 = approach(stage2, shaper2_gain * stage1, shaper2_tau_ns);
+      if (coupling_gain * stage2 > peak) peak = coupling_gain * stage2;
+    end
+    return peak;
+  endfunction
+
+  function automatic real settled_threshold_fc();
+    real share;
+    share = (1e-3 * trip_mv - baseline_v()) / (1e-3 * discri_swing_mv);
+    if (share >= 1.0) return 1e9;
+    return 1e-3 * discri_swing_mv * atanh(share) / discri_gain / gate_peak_per_fc();
+  endfunction
+
+  // parameter file
+  task automatic read_params();
+    string path, name;
+    real value;
+    int file, count;
+    if (!$value$plusargs("model_params=%s", path)) return;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "channel_model: cannot open %s", path);
+    while (!$feof(file)) begin
+      count = $fscanf(file, "%s %f\n", name, value);
+      if (count == -1) break;
+      if (count != 2) $fatal(1, "channel_model: %s holds a line that is not 'name value'", path);
+      if (name == "charge_gain_0na_mv_fc") charge_gain_0na_mv_fc = value;
+      else if (name == "charge_gain_100na_mv_fc") charge_gain_100na_mv_fc = value;
+      else if (name == "tau_feedback_0na_ns") tau_feedback_0na_ns = value;
+      else if (name == "tau_feedback_100na_ns") tau_feedback_100na_ns = value;
+      else if (name == "preamp_rise_ns") preamp_rise_ns = value;
+      else if (name == "shaper1_gain") shaper1_gain = value;
+      else if (name == "shaper1_tau_ns") shaper1_tau_ns = value;
+      else if (name == "shaper2_gain") shaper2_gain = value;
+      else if (name == "shaper2_tau_ns") shaper2_tau_ns = value;
+      else if (name == "coupling_gain") coupling_gain = value;
+      else if (name == "coupling_tau_ns") coupling_tau_ns = value;
+      else if (name == "discri_gain") discri_gain = value;
+      else if (name == "discri_swing_mv") discri_swing_mv = value;
+      else if (name == "baseline_centre_mv") baseline_centre_mv = value;
+      else if (name == "trim_unit_mv") trim_unit_mv = value;
+      else if (name == "trip_mv") trip_mv = value;
+      else if (name == "hysteresis_mv") hysteresis_mv = value;
+      else if (name == "comparator_delay_ns") comparator_delay_ns = value;
+      else if (name == "bias_tau_ns") bias_tau_ns = value;
+      else if (name == "in_sleep_depth_v") in_sleep_depth_v = value;
+      else if (name == "in_boost_tau_ns") in_boost_tau_ns = value;
+      else if (name == "out_residue_mv") out_residue_mv = value;
+      else if (name == "s2_residue_mv") s2_residue_mv = value;
+      else if (name == "out_residue_tau_ns") out_residue_tau_ns = value;
+      else $fatal(1, "channel_model: unknown parameter %s in %s", name, path);
+    end
+    $fclose(file);
+  endtask
+
+  initial begin
+    for (int slot = 0; slot < PULSE_SLOTS; slot++) begin
+      pulse_start[slot] = 0.0;
+      pulse_charge[slot] = 0.0;
+    end
+    bias_level = 0.0;
+    residue_scale = 1.0;
+    out_fast = 0.0;
+    out_signal = 0.0;
+    out_residue = 0.0;
+    s1 = 0.0;
+    s2 = 0.0;
+    s2_residue = 0.0;
+    coupled = 0.0;
+    gate = 0.0;
+    decision = 1'b0;
+    fired = 1'b0;
+    dp_dn = 0.0;
+    read_params();
+    in_departure = in_sleep_depth_v;
+    params_ready = 1'b1;
+  end
+
+  always @(trim or leakage_na or params_ready)
+    if (params_ready) threshold_fc = settled_threshold_fc();
+
+  // a wake from a partly settled state freezes a smaller residue at release 3; the
+  // residues of the block deck belong to a wake from a long sleep
+  always @(posedge bias_en) begin
+    residue_scale = in_sleep_depth_v > 0.0 ? in_departure / in_sleep_depth_v : 1.0;
+    if (1.0 - bias_level > residue_scale) residue_scale = 1.0 - bias_level;
+    if (residue_scale > 1.0) residue_scale = 1.0;
+  end
+
+  // release 3 freezes the coupling capacitor on S2 and its residue
+  // S2 carries its residue while held, so the capacitor is charged to it and the gate
+  // moves only as the residue decays
+  always @(negedge hold_cpl) begin
+    out_residue = 1e-3 * out_residue_mv * residue_scale;
+    s2_residue = 1e-3 * (s2_residue_mv - shaper1_gain * shaper2_gain * out_residue_mv) * residue_scale;
+    coupled = s2 + shaper1_gain * shaper2_gain * out_residue + s2_residue;
+  end
+
+  // time steps
+  initial begin
+    real now, current, s2_total, leak_rate;
+    wait (params_ready);
+    forever begin
+      now = $realtime;
+      current = input_current(now + 0.5 * STEP_NS);
+
+      // bias lines and in
+      bias_level = approach(bias_level, bias_en ? 1.0 : 0.0, bias_tau_ns);
+      leak_rate = leakage_na * 1e-3 / INPUT_PF;
+      if (!bias_en) begin
+        in_departure += leak_rate * STEP_NS;
+        if (in_departure > in_sleep_depth_v) in_departure = in_sleep_depth_v;
+      end else begin
+        in_departure = approach(in_departure, 0.0, boost ? in_boost_tau_ns : BOOST_RATIO * in_boost_tau_ns);
+      end
+
+      // preamplifier
+      if (!bias_en || hold_pre) begin
+        out_fast = 0.0;
+        out_signal = 0.0;
+      end else begin
+        out_fast = approach(out_fast, bias_level * charge_gain_v_fc() * tau_feedback_ns() * current, tau_feedback_ns());
+        out_signal = approach(out_signal, out_fast, preamp_rise_ns);
+      end
+      out_residue = approach(out_residue, 0.0, out_residue_tau_ns);
+
+      // shaper
+      if (!bias_en || hold_shp) begin
+        s1 = 0.0;
+        s2 = 0.0;
+      end else begin
+        s1 = approach(s1, shaper1_gain * out_signal, shaper1_tau_ns);
+        s2 = approach(s2, shaper2_gain * s1, shaper2_tau_ns);
+      end
+      s2_residue = approach(s2_residue, 0.0, shaper2_tau_ns);
+      s2_total = s2 + shaper1_gain * shaper2_gain * out_residue + s2_residue;
+
+      // coupling and discri
+      if (!bias_en || hold_cpl) coupled = s2_total;
+      else coupled = approach(coupled, s2_total, coupling_tau_ns);
+      gate = coupling_gain * (s2_total - coupled);
+      dp_dn = bias_level * (baseline_v() + discri(gate));
+
+      // comparator with hysteresis
+      if (!compare) decision = 1'b0;
+      else if (!decision && dp_dn > 1e-3 * (trip_mv + 0.5 * hysteresis_mv)) decision = 1'b1;
+      else if (decision && dp_dn < 1e-3 * (trip_mv - 0.5 * hysteresis_mv)) decision = 1'b0;
+
+      #(STEP_NS);
+    end
+  end
+
+  always @(decision) fired <= #(comparator_delay_ns) decision;
+
+  assign hit = compare & fired;
+
+endmodule
