@@ -79,3 +79,17 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# records of the channel model, outside CI; the results are written into doc/model.rst
+# the threshold sigma is the threshold bench's figure from the run named in the README
+MODEL_RUN := build/signoff/channel.sim.model/spec/model/tt
+ENC_RUN := build/signoff/channel.sim.enc/spec
+THRESHOLD_SIGMA_FC ?= 0.069
+
+.PHONY: model-records
+
+model-records: all
+	signoff sim $(CONFIG) model --corner tt
+	signoff sim $(CONFIG) enc --corner tt
+	$(PYTHON) scripts/model_records.py --params $(MODEL_RUN)/model_params.txt --enc $(ENC_RUN)/values.csv \
+	  --sigma-fc $(THRESHOLD_SIGMA_FC) --page doc/model.rst

@@ -18,6 +18,7 @@ module channel_model #(
 );
 
   localparam real STEP_NS = 0.1;
+  localparam real COARSE_STEP_NS = 5.0;
   localparam real INPUT_PF = 6.5;
   localparam real BOOST_RATIO = 31.0;
   localparam int PULSE_SLOTS = 64;
@@ -47,6 +48,9 @@ module channel_model #(
   real out_residue_mv = 0.58;
   real s2_residue_mv = 6.7;
   real out_residue_tau_ns = 95.0;
+
+  // threshold offset of this instance in fC, which a bench may draw for mismatch
+  real offset_fc = 0.0;
 
   // sequencer and the cells that decode it
   logic bias_en, boost, hold_pre, hold_shp, hold_cpl;
@@ -81,6 +85,7 @@ module channel_model #(
   real s1, s2, s2_residue;
   real coupled, gate;
   real threshold_fc;
+  real gate_per_fc = 0.0;
   logic decision, fired;
   logic params_ready = 1'b0;
 
@@ -88,12 +93,14 @@ module channel_model #(
   real pulse_charge[PULSE_SLOTS];
   int pulse_next = 0;
   real pulses_until = -1.0;
+  event injected;
 
   task automatic inject(input real charge_fc);
     pulse_start[pulse_next] = $realtime;
     pulse_charge[pulse_next] = charge_fc;
     pulse_next = (pulse_next + 1) % PULSE_SLOTS;
     if ($realtime + 10.0 > pulses_until) pulses_until = $realtime + 10.0;
+    ->injected;
   endtask
 
   // triangle of 10 ns base and 1 ns rise, charge in fC, current in uA (fC/ns)
@@ -114,9 +121,9 @@ module channel_model #(
     return total;
   endfunction
 
-  function automatic real approach(input real value, input real target, input real tau_ns);
+  function automatic real approach(input real value, input real target, input real tau_ns, input real step_ns);
     if (tau_ns <= 0.0) return target;
-    return target + (value - target) * $exp(-STEP_NS / tau_ns);
+    return target + (value - target) * $exp(-step_ns / tau_ns);
   endfunction
 
   function automatic real tanh(input real x);
@@ -150,7 +157,7 @@ module channel_model #(
   endfunction
 
   function automatic real baseline_v();
-    return 1e-3 * (baseline_centre_mv + (2.0 * trim - 31.0) * trim_unit_mv);
+    return 1e-3 * (baseline_centre_mv + (2.0 * trim - 31.0) * trim_unit_mv) - offset_fc * discri_gain * gate_per_fc;
   endfunction
 
   function automatic real discri(input real gate_v);
@@ -169,10 +176,10 @@ module channel_model #(
     peak = 0.0;
     tau = tau_feedback_ns();
     for (int step = 0; step < 3000; step++) begin
-      fast = approach(fast, charge_gain_v_fc() * tau * triangle((step + 0.5) * STEP_NS, 1.0), tau);
-      out = approach(out, fast, preamp_rise_ns);
-      stage1 = approach(stage1, shaper1_gain * out, shaper1_tau_ns);
-      stage2 = approach(stage2, shaper2_gain * stage1, shaper2_tau_ns);
+      fast = approach(fast, charge_gain_v_fc() * tau * triangle((step + 0.5) * STEP_NS, 1.0), tau, STEP_NS);
+      out = approach(out, fast, preamp_rise_ns, STEP_NS);
+      stage1 = approach(stage1, shaper1_gain * out, shaper1_tau_ns, STEP_NS);
+      stage2 = approach(stage2, shaper2_gain * stage1, shaper2_tau_ns, STEP_NS);
       if (coupling_gain * stage2 > peak) peak = coupling_gain * stage2;
     end
     return peak;
@@ -182,7 +189,7 @@ module channel_model #(
     real share;
     share = (1e-3 * trip_mv - baseline_v()) / (1e-3 * discri_swing_mv);
     if (share >= 1.0) return 1e9;
-    return 1e-3 * discri_swing_mv * atanh(share) / discri_gain / gate_peak_per_fc();
+    return 1e-3 * discri_swing_mv * atanh(share) / discri_gain / gate_per_fc;
   endfunction
 
   // parameter file
@@ -249,8 +256,11 @@ module channel_model #(
     params_ready = 1'b1;
   end
 
-  always @(trim or leakage_na or params_ready)
-    if (params_ready) threshold_fc = settled_threshold_fc();
+  always @(trim or leakage_na or offset_fc or params_ready)
+    if (params_ready) begin
+      gate_per_fc = gate_peak_per_fc();
+      threshold_fc = settled_threshold_fc();
+    end
 
   // a wake from a partly settled state freezes a smaller residue at release 3; the
   // residues of the block deck belong to a wake from a long sleep
@@ -270,21 +280,32 @@ module channel_model #(
   end
 
   // time steps
+  // the updates are exact for a held input, so quiet stretches take long steps, which a new
+  // charge cuts short
   initial begin
-    real now, current, s2_total, leak_rate;
+    real last, now, current, s2_total, leak_rate, step_ns;
     wait (params_ready);
     forever begin
+      last = $realtime;
+      if (last < pulses_until + 300.0 || (bias_en && !ready) || (en && !bias_en)) step_ns = STEP_NS;
+      else step_ns = COARSE_STEP_NS;
+      fork
+        #(step_ns);
+        @(injected);
+      join_any
+      disable fork;
       now = $realtime;
-      current = input_current(now + 0.5 * STEP_NS);
+      step_ns = now - last;
+      current = input_current(last + 0.5 * step_ns);
 
       // bias lines and in
-      bias_level = approach(bias_level, bias_en ? 1.0 : 0.0, bias_tau_ns);
+      bias_level = approach(bias_level, bias_en ? 1.0 : 0.0, bias_tau_ns, step_ns);
       leak_rate = leakage_na * 1e-3 / INPUT_PF;
       if (!bias_en) begin
-        in_departure += leak_rate * STEP_NS;
+        in_departure += leak_rate * step_ns;
         if (in_departure > in_sleep_depth_v) in_departure = in_sleep_depth_v;
       end else begin
-        in_departure = approach(in_departure, 0.0, boost ? in_boost_tau_ns : BOOST_RATIO * in_boost_tau_ns);
+        in_departure = approach(in_departure, 0.0, boost ? in_boost_tau_ns : BOOST_RATIO * in_boost_tau_ns, step_ns);
       end
 
       // preamplifier
@@ -292,25 +313,25 @@ module channel_model #(
         out_fast = 0.0;
         out_signal = 0.0;
       end else begin
-        out_fast = approach(out_fast, bias_level * charge_gain_v_fc() * tau_feedback_ns() * current, tau_feedback_ns());
-        out_signal = approach(out_signal, out_fast, preamp_rise_ns);
+        out_fast = approach(out_fast, bias_level * charge_gain_v_fc() * tau_feedback_ns() * current, tau_feedback_ns(), step_ns);
+        out_signal = approach(out_signal, out_fast, preamp_rise_ns, step_ns);
       end
-      out_residue = approach(out_residue, 0.0, out_residue_tau_ns);
+      out_residue = approach(out_residue, 0.0, out_residue_tau_ns, step_ns);
 
       // shaper
       if (!bias_en || hold_shp) begin
         s1 = 0.0;
         s2 = 0.0;
       end else begin
-        s1 = approach(s1, shaper1_gain * out_signal, shaper1_tau_ns);
-        s2 = approach(s2, shaper2_gain * s1, shaper2_tau_ns);
+        s1 = approach(s1, shaper1_gain * out_signal, shaper1_tau_ns, step_ns);
+        s2 = approach(s2, shaper2_gain * s1, shaper2_tau_ns, step_ns);
       end
-      s2_residue = approach(s2_residue, 0.0, shaper2_tau_ns);
+      s2_residue = approach(s2_residue, 0.0, shaper2_tau_ns, step_ns);
       s2_total = s2 + shaper1_gain * shaper2_gain * out_residue + s2_residue;
 
       // coupling and discri
       if (!bias_en || hold_cpl) coupled = s2_total;
-      else coupled = approach(coupled, s2_total, coupling_tau_ns);
+      else coupled = approach(coupled, s2_total, coupling_tau_ns, step_ns);
       gate = coupling_gain * (s2_total - coupled);
       dp_dn = bias_level * (baseline_v() + discri(gate));
 
@@ -319,7 +340,6 @@ module channel_model #(
       else if (!decision && dp_dn > 1e-3 * (trip_mv + 0.5 * hysteresis_mv)) decision = 1'b1;
       else if (decision && dp_dn < 1e-3 * (trip_mv - 0.5 * hysteresis_mv)) decision = 1'b0;
 
-      #(STEP_NS);
     end
   end
 

@@ -6,10 +6,10 @@ module wake_bench;
   localparam real RECORD_STEP_NS = 0.2;
 
   real awake_ns = 20000.0;
-  real record_ns = 3500.0;
+  real record_ns = 6500.0;
   real sleep_ns = 0.0;
   real leakage_na = 100.0;
-  real train_ns[$] = '{300, 500, 700, 1100, 1300, 1500, 1700, 1900, 2100, 2300, 2500, 2700, 2900, 3100, 3300, 3500, 3700};
+  real train_ns[$] = '{300, 500, 700};
   real charge_fc = 2.0;
   string record_path = "model_wake.txt";
 
@@ -65,7 +65,9 @@ module wake_bench;
     void'($value$plusargs("sleep_ns=%f", sleep_ns));
     void'($value$plusargs("leakage_na=%f", leakage_na));
     origin = awake_ns;
-    while (train_ns.size() > 0 && train_ns[train_ns.size() - 1] + 100.0 > record_ns) void'(train_ns.pop_back());
+
+    // 2 fC every 200 ns, none in the 150 ns before release 3
+    for (real at = 1100.0; at + 100.0 <= record_ns; at += 200.0) train_ns.push_back(at);
 
     // reset, then the reference wakes at once and the others after the awake time
     #1 rst_n = 1'b0;

@@ -97,10 +97,15 @@ def preamp_fit(times, current_ua, out, start, stop):
     def score(decay, rise):
         return scaled_fit(shape(decay, rise), target)[1]
 
-    rise = 0.0
-    for _ in range(3):
-        decay = best_grid(lambda decay: score(decay, rise), 1e-9, 60e-9, rounds=3)
-        rise = best_grid(lambda rise: score(decay, rise), 0.0, 20e-9, rounds=3)
+    # the shape alone cannot tell the two poles apart, so the slower one is taken as the decay
+    decay_range, rise_range = (1e-9, 60e-9), (0.0, 20e-9)
+    for _ in range(5):
+        decays = [decay_range[0] + (decay_range[1] - decay_range[0]) * index / 16 for index in range(17)]
+        rises = [rise_range[0] + (rise_range[1] - rise_range[0]) * index / 16 for index in range(17)]
+        decay, rise = min(((decay, rise) for decay in decays for rise in rises if rise <= decay), key=lambda pair: score(*pair))
+        decay_width, rise_width = decays[1] - decays[0], rises[1] - rises[0]
+        decay_range = (max(1e-10, decay - decay_width), decay + decay_width)
+        rise_range = (max(0.0, rise - rise_width), rise + rise_width)
     gain, _ = scaled_fit(shape(decay, rise), target)
     if not gain > 0:
         raise MeasureError(f"the preamplifier's charge gain fits as {gain:.3g} V/fC")

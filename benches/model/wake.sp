@@ -1,25 +1,13 @@
-* model parameters: preamplifier, shaper and bias woken by the sequencer beside an awake copy, 100 nA
+* model parameters: the channel woken by the sequencer beside an awake copy, 100 nA, for the residues of out and S2
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/netlist/sequencer.spice
+.include $ROOT/netlist/channel.spice
 .include $ROOT/benches/fixture.spice
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vbench vbench 0 {vdd}
-
-* the front of channel_loops with its loops closed; S2 drives a copy of the coupling capacitor,
-* whose far side sits at vcm as the held discri gate does
-.subckt front vdda vddd vss in ibias bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d
-xctrl vdda vddd vss bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d 0 0 0 0 0
-+ bias_en boost hold_pre hold_shp hold_cpl start compare t0 t1 t2 t3 t4 ctrl
-xbias vdda vss ibias bias_en start hold_pre vbp vbl vcasn vsink vsinkb vfeed vfeedb vbf vbs vbt vbc vcm quiet bias
-xreplica vdda vss bias_en hold_shp vbp vcasn vsink vfeed vbf vbs rep_pre rep_s1 rep_s2 replica
-xpre vdda vss in in out vfeed vfeedb vbp vbl vcasn vsink vsinkb boost hold_pre rep_pre preamp
-xshaper vdda vss out s2 gate1 gate1 gate2 gate2 vbf vbs hold_shp rep_s1 rep_s2 shaper
-xload s2 vcm sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
-.ends front
 
 xclk clk 0 logic_source high={vddd} delay=0 period=25n width=11.5n
 xrst rst_n 0 logic_source high={vddd} delay=0 period=1 width=1
@@ -27,16 +15,23 @@ xen en 0 logic_source high={vddd} delay=100n period=1 width=1
 xseq vddd 0 clk rst_n en bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d ready sequencer
 cready ready 0 10f
 
-xwoken vdda vddd 0 in_woken ib_woken bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d front
-xawake vdda vddd 0 in_awake ib_awake vddd 0 0 0 0 front
-ib_woken vbench ib_woken 10u
-ib_awake vbench ib_awake 10u
+xwoken vdda vddd 0 in_woken hit_woken ib_woken it_woken ir_woken vddd 0 0 0 0 bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_core
+xawake vdda vddd 0 in_awake hit_awake ib_awake it_awake ir_awake vddd 0 0 0 0 vddd 0 0 0 0 channel_core
 xdet_woken in_woken 0 detector leak=100n
 xdet_awake in_awake 0 detector leak=100n
 
+.subckt bench_feed ib it ir hit vbench
+ib vbench ib 10u
+it vbench it {ith_ua*1u}
+ir vbench ir {itrim_ua*1u}
+chit hit 0 10f
+.ends bench_feed
+xfeed_woken ib_woken it_woken ir_woken hit_woken vbench bench_feed
+xfeed_awake ib_awake it_awake ir_awake hit_awake vbench bench_feed
+
 .control
 save v(vddd) v(bias_en_d) v(boost_d) v(hold_shp_d) v(hold_cpl_d) v(in_woken) v(in_awake)
-+ v(xwoken.out) v(xawake.out) v(xwoken.s2) v(xawake.s2) v(xwoken.vsink) v(xawake.vsink)
++ v(xwoken.xloops.out) v(xawake.xloops.out) v(xwoken.xloops.s2) v(xawake.xloops.s2) v(xwoken.xloops.vsink) v(xawake.xloops.vsink)
 tran 0.2n 1.6u 0 1n
 let half = v(vddd)[0] / 2
 set level = $&half
@@ -55,15 +50,15 @@ meas tran in_settle_gap find in_gap when v(boost_d)=$level rise=1
 meas tran in_release1_gap find in_gap when v(boost_d)=$level fall=1
 
 * the slowest preamplifier line, vsink, to 63% of its way from sleep
-meas tran vsink_sleep find v(xwoken.vsink) at=0
-meas tran vsink_awake find v(xawake.vsink) at=1.5u
+meas tran vsink_sleep find v(xwoken.xloops.vsink) at=0
+meas tran vsink_awake find v(xawake.xloops.vsink) at=1.5u
 let vsink_mark = vsink_sleep + 0.632 * (vsink_awake - vsink_sleep)
 set mark = $&vsink_mark
-meas tran vsink_mark_s when v(xwoken.vsink)=$mark cross=1
+meas tran vsink_mark_s when v(xwoken.xloops.vsink)=$mark cross=1
 
 * residues against the awake copy
-let out_gap = v(xwoken.out) - v(xawake.out)
-let s2_gap = v(xwoken.s2) - v(xawake.s2)
+let out_gap = v(xwoken.xloops.out) - v(xawake.xloops.out)
+let s2_gap = v(xwoken.xloops.s2) - v(xawake.xloops.s2)
 meas tran out_release2 find out_gap when v(hold_shp_d)=$level fall=1
 meas tran out_release3 find out_gap when v(hold_cpl_d)=$level fall=1
 meas tran s2_release3 find s2_gap when v(hold_cpl_d)=$level fall=1
