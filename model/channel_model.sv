@@ -23,31 +23,32 @@ module channel_model #(
   localparam real BOOST_RATIO = 31.0;
   localparam int PULSE_SLOTS = 64;
 
-  // parameters from block simulations; defaults are tt, model bench run of channel.toml at 27 C
-  real charge_gain_0na_mv_fc = 4.0;
-  real charge_gain_100na_mv_fc = 3.9;
-  real tau_feedback_0na_ns = 9.7;
-  real tau_feedback_100na_ns = 8.3;
-  real preamp_rise_ns = 5.0;
-  real shaper1_gain = -2.3;
-  real shaper1_tau_ns = 9.6;
-  real shaper2_gain = -2.5;
-  real shaper2_tau_ns = 10.1;
-  real coupling_gain = 0.9;
-  real coupling_tau_ns = 1000.0;
-  real discri_gain = 3.9;
-  real discri_swing_mv = 300.0;
-  real baseline_centre_mv = -95.0;
-  real trim_unit_mv = 0.9;
-  real trip_mv = 0.0;
-  real hysteresis_mv = 2.0;
-  real comparator_delay_ns = 4.0;
-  real bias_tau_ns = 100.0;
-  real in_sleep_depth_v = 1.2;
-  real in_boost_tau_ns = 50.0;
-  real out_residue_mv = 0.58;
-  real s2_residue_mv = 6.7;
-  real out_residue_tau_ns = 95.0;
+  // parameters from block simulations; the defaults are the tt figures of the model bench of
+  // signoff/channel.toml at commit 1d51a65 (signoff sim signoff/channel.toml model --corner tt)
+  real charge_gain_0na_mv_fc = 12.15;
+  real charge_gain_100na_mv_fc = 11.28;
+  real tau_feedback_0na_ns = 10.77;
+  real tau_feedback_100na_ns = 9.544;
+  real preamp_rise_ns = 7.678;
+  real shaper1_gain = -2.848;
+  real shaper1_tau_ns = 4.737;
+  real shaper2_gain = -3.425;
+  real shaper2_tau_ns = 7.257;
+  real coupling_gain = 0.9045;
+  real coupling_tau_ns = 1166.1;
+  real discri_gain = 3.32;
+  real discri_swing_mv = 550.3;
+  real baseline_centre_mv = -94.96;
+  real trim_unit_mv = -1.971;
+  real trip_mv = -2.065;
+  real hysteresis_mv = 1.981;
+  real comparator_delay_ns = 3.016;
+  real bias_tau_ns = 1.083;
+  real in_sleep_depth_v = 0.5092;
+  real in_boost_tau_ns = 0.0;
+  real out_residue_mv = 0.5809;
+  real s2_residue_mv = 6.71;
+  real out_residue_tau_ns = 79882.5;
 
   // threshold offset of this instance in fC, which a bench may draw for mismatch
   real offset_fc = 0.0;
@@ -187,7 +188,7 @@ module channel_model #(
 
   function automatic real settled_threshold_fc();
     real share;
-    share = (1e-3 * trip_mv - baseline_v()) / (1e-3 * discri_swing_mv);
+    share = (1e-3 * (trip_mv + 0.5 * hysteresis_mv) - baseline_v()) / (1e-3 * discri_swing_mv);
     if (share >= 1.0) return 1e9;
     return 1e-3 * discri_swing_mv * atanh(share) / discri_gain / gate_per_fc;
   endfunction
@@ -270,16 +271,14 @@ module channel_model #(
     if (residue_scale > 1.0) residue_scale = 1.0;
   end
 
-  // release 3 freezes the coupling capacitor on S2 and its residue
-  // S2 carries its residue while held, so the capacitor is charged to it and the gate
-  // moves only as the residue decays
+  // S2 carries its residue while hold_cpl is asserted, so release 3 leaves the coupling
+  // capacitor charged to it and the gate moves only as the residue decays
   always @(negedge hold_cpl) begin
     out_residue = 1e-3 * out_residue_mv * residue_scale;
     s2_residue = 1e-3 * (s2_residue_mv - shaper1_gain * shaper2_gain * out_residue_mv) * residue_scale;
     coupled = s2 + shaper1_gain * shaper2_gain * out_residue + s2_residue;
   end
 
-  // time steps
   // the updates are exact for a held input, so quiet stretches take long steps, which a new
   // charge cuts short
   initial begin
