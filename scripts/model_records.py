@@ -192,21 +192,22 @@ def records_text(run, scans, gain, departures, sleeps, trim, sigma_fc, target_fc
     parts.append(f"Every record below comes from the model in Icarus, with the parameters that the ``model`` bench "
                  f"fitted in ``{run}``, and was made by ``make model-records``.")
 
-    parts.append("Threshold scan\n--------------\n\nThe input noise is added to each charge as a Gaussian draw with the "
+    parts.append("Threshold scan\n~~~~~~~~~~~~~~\n\nThe input noise is added to each charge as a Gaussian draw with the "
                  "ENC of the ``enc`` run at tt (an estimate from ``.noise``), 40 trials a charge, 4 us apart. The "
-                 "width is the sigma of an error function fitted to the fraction fired.")
+                 "width is the sigma of an error function fitted to the fraction fired, and with 40 trials a charge "
+                 "it is known to a few percent.")
     parts.append(table(["ENC run", "ENC (e)", "ENC (fC)", "model threshold (fC)", "S-curve centre (fC)", "S-curve width (fC)"],
                        [[where, f"{electrons:.0f}", f"{enc_fc:.4f}", f"{threshold:.4f}", f"{centre:.4f}", f"{width:.4f}"]
                         for where, electrons, enc_fc, threshold, centre, width in scans]))
 
     reach = linear_range(departures)
-    parts.append("Linearity\n---------\n\nThe peak of dp - dn above its baseline for single charges 5 us apart, against "
+    parts.append("Linearity\n~~~~~~~~~\n\nThe peak of dp - dn above its baseline for single charges 5 us apart, against "
                  f"the line through the origin fitted up to 2 fC ({gain * 1e3:.1f} mV/fC). The model stays within 5% of "
-                 f"the line up to {reach:g} fC." if reach else "Linearity\n---------\n\nNo charge stays within 5% of the line.")
+                 f"the line up to {reach:g} fC." if reach else "Linearity\n~~~~~~~~~\n\nNo charge stays within 5% of the line.")
     parts.append(table(["charge (fC)", "peak (mV)", "departure"],
                        [[f"{charge:g}", f"{peak * 1e3:.1f}", f"{departure * 100:+.1f}%"] for charge, peak, departure in departures]))
 
-    parts.append("Wake-up against sleep length\n----------------------------\n\nThe woken and quiet channels are awake for "
+    parts.append("Wake-up against sleep length\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n\nThe woken and quiet channels are awake for "
                  "20 us, sleep for the given time and are woken again, with the pulse train of the ``wake`` bench. The "
                  "last row wakes from power-up.")
     parts.append(table(["sleep (us)", "wake_us", "gain settled (us)", "threshold settled (us)"],
@@ -214,9 +215,10 @@ def records_text(run, scans, gain, departures, sleeps, trim, sigma_fc, target_fc
                          f"{threshold * 1e6:.4f}"] for sleep, whole, gain_time, threshold in sleeps]))
 
     rows, (before, after, worst, ends) = trim
-    parts.append("Trim search at start-up\n-----------------------\n\n"
+    parts.append("Trim search at start-up\n~~~~~~~~~~~~~~~~~~~~~~~\n\n"
                  f"Each of {len(rows)} channels draws a threshold offset with a sigma of {sigma_fc:g} fC (seed 1) and "
-                 f"searches its code bit by bit from the top, firing a {target_fc:g} fC charge at each trial code.")
+                 f"searches its code bit by bit from the top, firing a {target_fc:g} fC charge at each trial code. "
+                 "The search keeps the last code that fires, so a channel ends up to one step below the target.")
     parts.append(table(["figure", "value"],
                        [["threshold sigma before the search", f"{before:.4f} fC"],
                         ["threshold sigma after the search", f"{after:.4f} fC"],
