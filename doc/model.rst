@@ -105,6 +105,8 @@ ss_cold    1.3911 us             1.3969 us                     0.416%       94 s
 ff_hot     1.3912 us             1.3912 us                     0.007%       84 s             262 s
 =========  ====================  ============================  ===========  ===============  ====================
 
+Repeated runs took 76 s for the model bench (ss_cold and ff_hot) and 225 s for the agreement bench (tt), with the same figures, so the times move with the load of the machine.
+
 The model's wake-up is set by the gain criterion at every corner: the pulse at 1.3 us falls inside the hold and the pulse at 1.5 us is the first after release 3, and the wake time is interpolated between them. Its threshold is within 0.2 fC from 52 ns after ``en``, because the discri output sits on its baseline while ``hold_cpl`` is asserted and the residue frozen at release 3 is small. The transistors' threshold was last outside 0.2 fC at 0.064, 1.188 and 0.063 us after ``en`` (tt, ss_cold, ff_hot). At ss_cold it leaves the band during the hold, which the model does not show, and is back before release 3.
 
 The parameters that the model bench fitted were:
