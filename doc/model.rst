@@ -173,7 +173,7 @@ Every record below comes from the model in Icarus, with the parameters that the 
 Threshold scan
 ~~~~~~~~~~~~~~
 
-The input noise is added to each charge as a Gaussian draw with the ENC of the ``enc`` run at tt (an estimate from ``.noise``), 40 trials a charge, 4 us apart. The width is the sigma of an error function fitted to the fraction fired, and with 40 trials a charge it is known to a few percent.
+The input noise is added to each charge as a Gaussian draw with the ENC of the ``enc`` run at tt (an estimate from ``.noise``), 40 trials a charge, 5 us apart. The width is the sigma of an error function fitted to the fraction fired, and with 40 trials a charge it is known to about 5%. Both scans use the same draws (seed 1).
 
 ===========  =======  ========  ====================  ===================  ==================
 ENC run      ENC (e)  ENC (fC)  model threshold (fC)  S-curve centre (fC)  S-curve width (fC)
@@ -242,4 +242,4 @@ channels at code 0 or 31                     0
 
 .. records end
 
-The records were made on the sources of commit 0a31641 with the parameters of the tt model run. The scan's width lies 7% below the ENC at both temperatures, and its centre 1% above the model's ``threshold_fc``, which leaves out the droop of the coupling during the pulse. The linearity record between 2 and 20 fC is the tanh that the model fits through those two charges, so its middle points are the model's and not a check of it. The wake-up time does not move with the sleep length, because the residue frozen at release 3 is small even after a long sleep and the wake-up is set by the gain criterion. The trim search brings the spread from 0.075 to 0.014 fC, and the worst channel ends 0.054 fC below its target, one step (0.043 fC) and the droop of the coupling.
+The records were made on the sources of commit 0a31641 with the parameters of the tt model run. The scan's width lies 7% below the ENC at both temperatures, alike because the draws are the same, and its centre 1% above the model's ``threshold_fc``, which leaves out the droop of the coupling during the pulse. The linearity record between 2 and 20 fC is the tanh that the model fits through those two charges, so its middle points are the model's and not a check of it. The wake-up time does not move with the sleep length, because the residue frozen at release 3 is small even after a long sleep and the wake-up is set by the gain criterion. The trim search brings the spread from 0.075 to 0.014 fC, and the worst channel ends 0.054 fC below its target, one step (0.043 fC) and the droop of the coupling.

@@ -90,6 +90,7 @@ module record_bench;
     void'($value$plusargs("sigma_fc=%f", sigma_fc));
     void'($value$plusargs("target_fc=%f", target_fc));
     void'($value$plusargs("trials=%d", trials));
+    void'($value$plusargs("spacing_ns=%f", spacing_ns));
     foreach (trim[index]) trim[index] = 5'd16;
     file = $fopen(output_path, "w");
     if (file == 0) $fatal(1, "record_bench: cannot write %s", output_path);

@@ -138,7 +138,7 @@ def scan_record(folder, params, enc):
         enc_fc = electrons / ELECTRONS_PER_FC
         output = folder / f"scan_{len(results)}.txt"
         simulate(program, folder, [f"+model_params={params}", "+record=scan", f"+output={output}", f"+enc_fc={enc_fc:.6f}",
-                                   "+trials=40", "+spacing_ns=4000"])
+                                   "+trials=40", "+spacing_ns=5000"])
         rows = read_rows(output, ["charge", "fired", "trials", "threshold"])
         centre, width = s_curve([(row["charge"], row["fired"], row["trials"]) for row in rows])
         results.append((where, electrons, enc_fc, rows[0]["threshold"], centre, width))
@@ -193,9 +193,9 @@ def records_text(run, scans, gain, departures, sleeps, trim, sigma_fc, target_fc
                  f"fitted in ``{run}``, and was made by ``make model-records``.")
 
     parts.append("Threshold scan\n~~~~~~~~~~~~~~\n\nThe input noise is added to each charge as a Gaussian draw with the "
-                 "ENC of the ``enc`` run at tt (an estimate from ``.noise``), 40 trials a charge, 4 us apart. The "
+                 "ENC of the ``enc`` run at tt (an estimate from ``.noise``), 40 trials a charge, 5 us apart. The "
                  "width is the sigma of an error function fitted to the fraction fired, and with 40 trials a charge "
-                 "it is known to a few percent.")
+                 "it is known to about 5%. Both scans use the same draws (seed 1).")
     parts.append(table(["ENC run", "ENC (e)", "ENC (fC)", "model threshold (fC)", "S-curve centre (fC)", "S-curve width (fC)"],
                        [[where, f"{electrons:.0f}", f"{enc_fc:.4f}", f"{threshold:.4f}", f"{centre:.4f}", f"{width:.4f}"]
                         for where, electrons, enc_fc, threshold, centre, width in scans]))
