@@ -11,7 +11,7 @@ port             direction  meaning
 ===============  =========  ======================================================================
 ``clk``          in         bench clock, passed to the sequencer
 ``rst_n``        in         reset of the sequencer
-``en``           in         enable; low is sleep
+``en``           in         enable, low in sleep
 ``trim[4:0]``    in         trim code
 ``leakage_na``   in         detector leakage, 0 to 100 nA (real)
 ``hit``          out        comparator output
@@ -149,7 +149,7 @@ Planted fault
 
 ``tests/faults/bypass_wide.patch`` draws the NMOS of the bypass pair across the Mf gate filter at the hold switch's width (6 um) instead of 0.42 um. Its channel charge lands on Cfeed when ``hold_pre`` falls, so ``out`` is still settling at release 3. The block wake deck hands the residue to the model, and ``wake_model`` fails.
 
-On a copy of commit 0a31641 with the patch applied, the model bench at tt fitted an ``out`` residue of -2.97 mV decaying with 722 ns and an S2 residue of -28.3 mV, and the model woke in 3.98 us (model) against 1.39 us without the patch. The agreement bench on the same copy stopped with the transistors' threshold still 0.268 fC away at the end of its 3.5 us record, so the transistors miss 3 us as well (schematic, preamplifier extracted).
+On a copy of commit 0a31641 with the patch applied, the model bench at tt fitted an ``out`` residue of -2.97 mV decaying with 722 ns and an S2 residue of -28.3 mV, and the model woke in 3.98 us (model) against 1.39 us without the patch. A clean clone of commit 7aa5b62 with the patch applied and ``make all`` gave 3.78 us at ff_hot (model, ``out`` residue -4.47 mV, S2 -40.1 mV). The agreement bench on the same copy stopped with the transistors' threshold still 0.268 fC away at the end of its 3.5 us record, so the transistors miss 3 us as well (schematic, preamplifier extracted).
 
 Three other slips in ``layout/preamp.tcl`` were tried at tt and left the model's wake-up at 1.391 to 1.392 us, because the circuit settles long before release 3:
 
