@@ -231,7 +231,7 @@ Departures from the plan
      - Decision
      - Covered by
    * - P-1
-     - The plan's default phase lengths (8, 16, 12, 4 and 4 cycles) put release 3 about 1.03 us after ``en``, inside the 150 ns after the wake bench's charge at 1.1 us, and left release 2 too short for the discri gates at ss_cold (R-16).
+     - The plan's default phase lengths (8, 16, 12, 4 and 4 cycles) put release 3 about 1.05 us after ``en``, within 150 ns after the wake bench's charge at 1.1 us, and left release 2 too short for the discri gates at ss_cold (R-16).
      - minor
      - ``wake_seq`` defaults to 16, 16, 13, 8 and 4 cycles, each set at the corner where its phase is slowest. Release 3 falls 1.378 us after ``en`` and ``ready`` 1.478 us after it, inside the 1.5 us stretch. The lengths stay parameters.
      - ``wake`` and ``function`` at every corner, and the logic bench, which checks ``ready`` against the parameters.
