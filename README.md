@@ -58,10 +58,14 @@ Open items are listed in `signoff/pending` and printed at the end of every run. 
 
 ## Use
 
-    make sim        # builds everything and runs the function bench at tt
-    make layout     # draws the preamplifier with Magic into build/layout
-    make test       # builds everything, runs the unit tests and signoff run whole on every configuration, then prints signoff/pending
-    make crossings  # each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
+    make sim            # builds everything and runs the function bench at tt
+    make layout         # draws the preamplifier with Magic into build/layout
+    make test           # builds everything, runs the unit tests and signoff run whole on every configuration, then prints signoff/pending
+    make crossings      # each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
+    make plots          # the datasheet's curves, outside CI; writes doc/*.png from benches/datasheet.toml
+    make model-records  # the model's records (threshold scan, linearity, wake against sleep length, trim search), written into doc/model.rst
+    make compare-schematics REF=dir   # the schematics' netlists against a saved set, with Netgen and a line diff
+    make schematic-png  # the preamplifier's schematic image (needs rsvg-convert from librsvg2-bin)
 
 `make test` is the test command that CI (`.ci/run`) calls.
 
