@@ -32,13 +32,15 @@ module wake_seq #(
   logic seq_rst_n;
   logic [COUNT_WIDTH-1:0] count;
 
-  // en low clears the sequence at once, without a clock
-  assign wake_n = rst_n & en;
+  // en low clears the sequence at once, without a clock. always_comb rather than assign because it
+  // runs at time zero after the flops wait on wake_n, so a simulation that starts with en low still
+  // resets them when no clock ever comes.
+  always_comb wake_n = rst_n & en;
 
-  // clock gate
+  // the gate opens on wake_n rather than en, so the flops see no clock while rst_n holds them either
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
       .CLK (clk),
-      .GATE(en | seq_rst_n),
+      .GATE(wake_n | seq_rst_n),
       .GCLK(gated_clk)
   );
 
