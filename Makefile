@@ -12,9 +12,9 @@ CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := slow_cold fast_hot_low slow_passives_low fast_passives_high
 CROSSING_BENCHES := gain loops walk trim sleep power
 
-.PHONY: all netlists rtl sim test unit signoff crossings layout clean
+.PHONY: all netlists rtl flow gates logic sim test unit signoff crossings layout clean
 
-all: netlists rtl layout
+all: netlists rtl layout gates
 
 netlists: $(NETLISTS)
 
@@ -28,6 +28,27 @@ rtl: $(SEQUENCER)
 $(SEQUENCER): rtl/wake_seq.sv rtl/wake_seq_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s wake_seq_cosim -o $@ rtl/wake_seq_cosim.sv rtl/wake_seq.sv $(SC_HD)/primitives.v $(SC_HD)/sky130_fd_sc_hd.v
+
+# sequencer through the stock OpenROAD flow, then as kit cells for the sleep and power benches
+SC_HD_REF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+FLOW_NETLIST := build/flow/results/sky130hd/wake_seq/base/6_final.v
+GATES := build/gate/wake_seq.spice
+
+flow: $(FLOW_NETLIST)
+
+$(FLOW_NETLIST): rtl/wake_seq.sv flow/config.mk flow/constraint.sdc flow/run.sh flow/slack.tcl
+	flow/run.sh build/flow
+
+gates: $(GATES)
+
+$(GATES): $(FLOW_NETLIST) scripts/gate_spice.py
+	$(PYTHON) scripts/gate_spice.py $(FLOW_NETLIST) $@ --subckt sequencer_gates \
+	  --ports "clk rst_n en bias_en boost hold_pre hold_shp hold_cpl ready" \
+	  --kit-spice $(SC_HD_REF)/spice/sky130_fd_sc_hd.spice --blackbox $(SC_HD_REF)/verilog/sky130_fd_sc_hd__blackbox.v
+
+# self-checking bench around the channel model and the reset test, RTL and gates
+logic: $(FLOW_NETLIST)
+	$(PYTHON) scripts/logic_bench.py
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -1,6 +1,6 @@
 * power: active power after wake-up with no hits, bench bias drawn from vdda
 
-.include $ROOT/netlist/channel.spice
+.include $ROOT/netlist/channel_gates.spice
 .include $ROOT/benches/fixture.spice
 
 .param vddd=1.8
@@ -18,13 +18,14 @@ xrst rst_n 0 logic_source high={vddd} delay=0 period=1 width=1
 xen en 0 logic_source high={vddd} delay=100n period=1 width=1
 
 xdet in 0 detector leak=100n
-xdut vdda vddd 0 in hit ibias ith itrim trim4 0 0 0 0 clk rst_n en ready channel
+xdut vdda vddd 0 in hit ibias ith itrim trim4 0 0 0 0 clk rst_n en ready channel_gates
 chit hit 0 10f
 cready ready 0 10f
 
 .control
 save i(vdda) i(vddd) v(ready) v(vdda) v(vddd)
-tran 0.2n 2.5u 0 2n
+* the standard cells of the sequencer lose counts above a step of about 1 ns
+tran 0.1n 2.5u 0 0.1n
 let half = v(vddd)[0] / 2
 set level = $&half
 

@@ -1,6 +1,6 @@
 * sleep: supply current with en low and the clock running at the pin; detector leakage and bench bias excluded
 
-.include $ROOT/netlist/channel.spice
+.include $ROOT/netlist/channel_gates.spice
 .include $ROOT/benches/fixture.spice
 
 .param vddd=1.8
@@ -19,13 +19,13 @@ xrst rst_n 0 logic_source high={vddd} delay=0 period=1 width=1
 ven en 0 0
 
 xdet in 0 detector leak=0
-xdut vdda vddd 0 in hit ibias ith itrim trim4 0 0 0 0 clk rst_n en ready channel
+xdut vdda vddd 0 in hit ibias ith itrim trim4 0 0 0 0 clk rst_n en ready channel_gates
 chit hit 0 10f
 cready ready 0 10f
 
 .control
 save i(vdda) i(vddd)
-tran 0.5n 1u 0 2n
+tran 0.05n 1u 0 0.05n
 meas tran ia avg i(vdda) from=0.5u to=1u
 meas tran id avg i(vddd) from=0.5u to=1u
 let idd_ua = -(ia + id) * 1e6

@@ -37,10 +37,11 @@ module wake_seq #(
   // resets them when no clock ever comes.
   always_comb wake_n = rst_n & en;
 
-  // the gate opens on wake_n rather than en, so the flops see no clock while rst_n holds them either
+  // the clock runs only while a sequence does: it stops in sleep, while rst_n is low, and once ready is set,
+  // because the flops have nothing to do in run and en falling clears them without a clock
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
       .CLK (clk),
-      .GATE(wake_n | seq_rst_n),
+      .GATE(wake_n & !ready),
       .GCLK(gated_clk)
   );
 

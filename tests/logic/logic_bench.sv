@@ -45,6 +45,8 @@ module logic_bench;
   realtime sleep_since = 0.0;
   realtime last_clock_fall = 0.0;
   realtime first_edge_time = 0.0;
+  realtime ready_since = 0.0;
+  realtime short_ready_since = 0.0;
   logic awaiting_first_edge = 1'b0;
 
   wire wake = en & rst_n;
@@ -191,9 +193,20 @@ module logic_bench;
       fail($sformatf("ready rose at %0.1f ns, due at %0.1f ns", $realtime, due));
   end
 
-  // no clock and no flop moves in sleep
+  // no clock and no flop moves in sleep, and the clock stops in run
   always @(posedge dut.sequencer.gated_clk or posedge short_sequencer.gated_clk) begin
     if (!wake && sleep_since < last_clock_fall) fail("gated clock ran in sleep");
+  end
+
+  always @(posedge ready) ready_since = $realtime;
+  always @(posedge short_outputs[0]) short_ready_since = $realtime;
+
+  always @(posedge dut.sequencer.gated_clk) begin
+    if (wake && ready && ready_since < last_clock_fall) fail("gated clock ran in run");
+  end
+
+  always @(posedge short_sequencer.gated_clk) begin
+    if (wake && short_outputs[0] && short_ready_since < last_clock_fall) fail("short sequencer's clock ran in run");
   end
 
   always @(flops) begin

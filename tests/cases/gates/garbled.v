@@ -1,0 +1,6 @@
+module garbled (a, y);
+ input a;
+ output y;
+
+ cell_inv first (.A(a) .Y(y));
+endmodule
