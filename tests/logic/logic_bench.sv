@@ -42,6 +42,7 @@ module logic_bench;
   int failures = 0;
   int hits = 0;
   int expected_hits = 0;
+  int charges = 0;
   realtime sleep_since = 0.0;
   realtime last_clock_fall = 0.0;
   realtime first_edge_time = 0.0;
@@ -244,6 +245,7 @@ module logic_bench;
     hits_before = hits;
     charge_fc = times_threshold * dut.threshold_fc;
     dut.inject(charge_fc);
+    charges++;
     #(HIT_WINDOW);
     if (hits - hits_before != expected_count)
       fail($sformatf("%0.2f fC %s gave %0d hits, expected %0d", charge_fc, when, hits - hits_before, expected_count));
@@ -365,6 +367,7 @@ module logic_bench;
     charge(3.0, 0, "in the last sleep");
 
     if (hits != expected_hits) fail($sformatf("%0d hits in all, expected %0d", hits, expected_hits));
+    $display("%0d charges, %0d hits, threshold %0.3f fC", charges, hits, dut.threshold_fc);
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1);
     $finish;
