@@ -19,3 +19,7 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # without this the flow buffers every port with a delay cell
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
+
+# the PDK's ss model of pfet_01v8_hvt at W = 0.42 um, L = 0.5 um leaks 0.6 uA at 85 C where every
+# neighbouring size leaks pA, and this delay cell alone uses that size
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
