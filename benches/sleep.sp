@@ -25,6 +25,8 @@ cready ready 0 10f
 
 .control
 save i(vdda) i(vddd)
+* the sequencer's current is almost all in the clock edges at the clock gate, so the step is 0.05 ns
+* and the average runs over 20 whole periods
 tran 0.05n 1u 0 0.05n
 meas tran ia avg i(vdda) from=0.5u to=1u
 meas tran id avg i(vddd) from=0.5u to=1u
