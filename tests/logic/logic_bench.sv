@@ -171,12 +171,13 @@ module logic_bench;
   end
 
   // en and rst_n clear the sequence without a clock
+  always @(negedge wake) sleep_since = $realtime;
+  always @(posedge wake) awaiting_first_edge = 1'b1;
+
   always @(wake) begin
-    if (!wake) sleep_since = $realtime;
-    else begin
-      awaiting_first_edge = 1'b1;
-    end
-    #2 compare_outputs(wake ? "after wake" : "after sleep");
+    fork
+      #2 compare_outputs(wake ? "after wake" : "after sleep");
+    join_none
   end
 
   always @(posedge clk) begin
@@ -216,10 +217,12 @@ module logic_bench;
 
   // replica on through every hold of the preamplifier and the shaper
   always @(dut.hold_pre or dut.hold_shp or dut.replica_on or negedge clk) begin
-    #0.1;
-    if ((dut.hold_pre || dut.hold_shp) && dut.replica_on !== 1'b1)
-      fail($sformatf("replica_on %b with hold_pre %b and hold_shp %b", dut.replica_on, dut.hold_pre,
-                     dut.hold_shp));
+    fork
+      #0.1
+      if ((dut.hold_pre || dut.hold_shp) && dut.replica_on !== 1'b1)
+        fail($sformatf("replica_on %b with hold_pre %b and hold_shp %b", dut.replica_on, dut.hold_pre,
+                       dut.hold_shp));
+    join_none
   end
 
   always @(posedge hit) hits++;
