@@ -36,7 +36,7 @@ GATES := build/gate/wake_seq.spice
 
 flow: $(FLOW_NETLIST)
 
-$(FLOW_NETLIST): rtl/wake_seq.sv flow/config.mk flow/constraint.sdc flow/run.sh flow/slack.tcl
+$(FLOW_NETLIST): rtl/wake_seq.sv flow/config.mk flow/constraint.sdc flow/run.sh flow/slack.tcl scripts/flow_figures.py
 	flow/run.sh build/flow
 
 gates: $(GATES)
