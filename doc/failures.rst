@@ -89,3 +89,27 @@ No lane for the cascode source
 
 Wake-up slowed by the drawn preamplifier
    With the preamplifier extracted, the threshold settled 3.17 us after ``en`` at tt and 3.79 us at ss_cold, against 1.39 us on the schematic. The Mf gate node ``feed_gate`` coupled 4.5 fF to ``hold_b`` and 2.1 fF to ``hold``, whose opposite edges at release 1 stepped it by a few millivolts. The step decayed through the gate filter over about a microsecond, so ``out`` was still 1.9 mV high at release 3 and S2 about 20 mV high. The channel tracks are now in a fixed order that puts ``feed_gate`` between ``vss`` and ``vdda``, which cuts the couplings to 1.2 and 0.3 fF, and the wake-up is 1.39 to 1.40 us at tt and ss_cold again.
+
+Sequencer outputs unknown after a reset in sleep
+   With ``wake_n`` made by a continuous assignment, a fall of ``rst_n`` while ``en`` was low from time 0 gave Icarus no event, so every output stayed unknown until a clock came, and the reset test counted 12 unknown outputs. ``wake_n`` is now made in an ``always_comb`` block.
+
+Sequencer clock running in run
+   With the clock gate open for as long as ``en`` was high, the sequencer's cells drew about 14.7 uA at 40 MHz (about 26 uW at tt, 27 C), against 32 uW of margin on the power row. The gate is now enabled by ``wake_n & !ready``, so the clock stops once ``ready`` is set and while ``rst_n`` is low.
+
+Sequencer miscounting at a coarse time step
+   The power bench at a 2 ns step read 1.19 mW, because the gate-level sequencer lost counts in ngspice, its count wrapped and the wake-up restarted every 1.6 us. The cells counted right at 1 ns and below and wrongly at 0.5 and 2 ns. The power bench holds its step at 0.1 ns.
+
+Hold buffers leaking at ss
+   The sleep current at ss_cold read 3.79 uA, of which the six ``dlygate4sd3_1`` hold buffers that the flow inserted drew 0.59 uA each. The kit's ss model of pfet_01v8_hvt at W = 0.42 um and L = 0.5 um leaks 0.60 uA at 85 C, where every neighbouring size in the cells leaks a few pA. The flow lists the cell in ``DONT_USE_CELLS`` and repairs hold with ``clkdlybuf4s50_1``.
+
+Model fitted by areas
+   Fitting the model's gains from pulse areas and centroids left its peak 9% low, because the preamplifier's output is not a first-order response. The fits are least squares with a rise pole, the rise held to the faster of the two poles, and the discri's gain and swing are matched to the peaks at 2 and 20 fC.
+
+Layout slips that did not reach the model
+   A boost sink of 14 fingers, a hold switch of 0.5 um and a Cfeed of 2 by 2 um each left the model's wake-up at 1.391 us, so none of them could serve as the planted fault that moves a figure of the model. The bypass NMOS at Mf's gate drawn at 6 um does: its channel charge lands on Cfeed at release 1 and the model's wake-up becomes 3.98 us at tt.
+
+Label on a wire crossing
+   While the schematics were redrawn, a net label placed where two wires crossed joined ``signal`` to ``vss`` in the discri. xschem exited with an error, and the netlist comparison with Netgen reported the short. Labels are placed only where a single net passes.
+
+Peaking time above 25 ns after the layout
+   Cutting the preamplifier's input current to 147 uA for the power row and extracting its layout raised the peaking time to 27 to 31 ns at tt. C1 and C2 of the shaper were cut to 3.2 and 1.4 um squares and R4 to 480k, which gives 25.1 ns at tt and 27 C with 2 fC (the ``pulse`` run of the datasheet's configuration). ENC rose by 4 to 6%.
