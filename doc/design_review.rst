@@ -36,7 +36,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - A sequencer clocked at 40 MHz in sleep draws about 0.9 uA a flop, so two synchroniser flops and the analog share make 3.1 uA against 2 uA. ``d_cosim`` draws no supply current, so the sleep row would pass on a failing circuit.
      - serious
      - Sleep is clockless inside the IP. A kit clock gate passes the clock only while ``en`` is high or a sequence runs, ``en`` low resets the sequence, and the reset is released through two flops on the gated clock. The sleep bench must count the gate-level sequencer at transistor level.
-     - ``sleep`` at 85 C at every corner. The sequencer's gate-level share is an open item until its netlist exists.
+     - ``sleep`` at 85 C at every corner, with the sequencer as its routed gate-level netlist in the kit's standard-cell transistors and the clock running at the pin. The logic bench checks that neither the gated clock nor any flop moves in sleep.
    * - DR-6
      - With the 10 ns test charge and tau = 12.5 ns the shaping walk alone is 10.6 to 12.4 ns at ss with passives high, and 15.6 to 17.4 ns with a 5 ns comparator term.
      - serious
@@ -86,12 +86,12 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - The model and the transistors run the same sequencer, so their wake-up times differ only in the residue frozen at release 3. Without that term the model reads 15 to 24% fast, and taking it from the wake bench itself would be circular.
      - serious
      - The agreement bench runs its own wake deck of the preamplifier, shaper and bias, and the model applies those residues as a step on the coupling capacitor.
-     - ``model_agreement`` at every corner, once the model exists.
+     - ``model_agreement`` at every corner, and ``wake_model`` on the model alone. The agreement bench's deck is a woken ``channel_core`` beside an awake one, so a slip in any block reaches the residues.
    * - DR-16
      - The replica's enable was named after a phase that the sequencer does not produce, which would leave the shaper held to a dead replica through release 1.
      - minor
      - The replica is on while ``bias_en`` and ``hold_shp`` are both asserted.
-     - The logic bench, once it exists, checks that the replica's enable is asserted whenever ``hold_pre`` or ``hold_shp`` is.
+     - The logic bench checks every cycle that the model's replica enable is asserted whenever ``hold_pre`` or ``hold_shp`` is.
 
 Review of the first cut
 -----------------------
@@ -235,3 +235,8 @@ Departures from the plan
      - minor
      - ``wake_seq`` defaults to 16, 16, 13, 8 and 4 cycles, each set at the corner where its phase is slowest. Release 3 falls 1.378 us after ``en`` and ``ready`` 1.478 us after it, inside the 1.5 us stretch. The lengths stay parameters.
      - ``wake`` and ``function`` at every corner, and the logic bench, which checks ``ready`` against the parameters.
+   * - P-2
+     - The plan's clock gate passes the clock while ``en`` is high or a sequence runs, so the sequencer's flops stay clocked in run. Its cells then draw about 14.7 uA at 40 MHz, about 26 uW against the 32 uW left on the power row.
+     - minor
+     - The gate is enabled by ``en`` and ``rst_n`` while ``ready`` is not yet set, so the clock stops in run as well as in sleep. ``en`` low still clears the sequence without a clock.
+     - ``power`` at tt with the gate-level sequencer, and the logic bench.
