@@ -233,7 +233,7 @@ Departures from the plan
    * - P-1
      - The plan's default phase lengths (8, 16, 12, 4 and 4 cycles) put release 3 about 1.05 us after ``en``, within 150 ns after the wake bench's charge at 1.1 us, and left release 2 too short for the discri gates at ss_cold (R-16).
      - minor
-     - ``wake_seq`` defaults to 16, 16, 13, 8 and 4 cycles, each set at the corner where its phase is slowest. Release 3 falls 1.378 us after ``en`` and ``ready`` 1.478 us after it, inside the 1.5 us stretch. The lengths stay parameters.
+     - ``wake_seq`` defaults to 16, 15, 13, 8 and 4 cycles, each set at the corner where its phase is slowest. Because ``en`` is not synchronous to ``clk``, the sequence starts on the first or the second clock edge after ``en``, so release 3 falls 1.351 or 1.376 us after ``en`` and ``ready`` 1.451 or 1.476 us after it, inside the 1.5 us stretch either way. Settle is one cycle shorter than the plan's so that the later start still keeps release 3 more than 150 ns after the wake bench's charge at 1.3 us and before the one at 1.5 us. The lengths stay parameters.
      - ``wake`` and ``function`` at every corner, and the logic bench, which checks ``ready`` against the parameters.
    * - P-2
      - The plan's clock gate passes the clock while ``en`` is high or a sequence runs, so the sequencer's flops stay clocked in run. Its cells then draw about 14.7 uA at 40 MHz, about 26 uW against the 32 uW left on the power row.

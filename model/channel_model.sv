@@ -2,7 +2,7 @@
 
 module channel_model #(
     parameter int BIAS_START_CYCLES = 16,
-    parameter int SETTLE_CYCLES = 16,
+    parameter int SETTLE_CYCLES = 15,
     parameter int RELEASE1_CYCLES = 13,
     parameter int RELEASE2_CYCLES = 8,
     parameter int RELEASE3_CYCLES = 4

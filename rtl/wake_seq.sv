@@ -1,9 +1,11 @@
 `timescale 1ns / 1ps
 
 module wake_seq #(
-    // phase lengths in clock cycles, each set at the corner where its phase is slowest
+    // phase lengths in clock cycles, each set at the corner where its phase is slowest. en is not
+    // synchronous to clk, so the whole sequence may start one cycle late; settle is one cycle short
+    // of the plan so that release 3 still lies 1.35 to 1.38 us after en
     parameter int BIAS_START_CYCLES = 16,
-    parameter int SETTLE_CYCLES = 16,
+    parameter int SETTLE_CYCLES = 15,
     parameter int RELEASE1_CYCLES = 13,
     parameter int RELEASE2_CYCLES = 8,
     parameter int RELEASE3_CYCLES = 4

@@ -6,7 +6,7 @@ module logic_bench;
 
   // phase lengths of the channel's own sequencer
   localparam int BIAS_START = 16;
-  localparam int SETTLE = 16;
+  localparam int SETTLE = 15;
   localparam int RELEASE1 = 13;
   localparam int RELEASE2 = 8;
   localparam int RELEASE3 = 4;
