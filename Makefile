@@ -106,6 +106,7 @@ plots: all
 	signoff sim -j 2 $(DATASHEET_CONFIG) pulse --corner tt
 	signoff sim -j 2 $(DATASHEET_CONFIG) enc_cdet --corner $(DATASHEET_CORNERS)
 	signoff sim -j 2 $(DATASHEET_CONFIG) trim --corner $(DATASHEET_CORNERS)
+	signoff sim -j 2 $(DATASHEET_CONFIG) recovery --corner $(DATASHEET_CORNERS)
 	signoff sim $(DATASHEET_CONFIG) wake --corner tt
 	$(PYTHON) scripts/plots.py build/signoff doc
 

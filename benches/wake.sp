@@ -4,7 +4,6 @@
 .include $ROOT/benches/fixture.spice
 
 .param vddd=1.8
-.param release3=1.4785u
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -17,14 +16,12 @@ xen en 0 logic_source high={vddd} delay=100n period=1 width=1
 xseq vddd 0 clk rst_n en bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d ready sequencer
 cready ready 0 10f
 
-* woken with charges, woken quiet, woken with 10 fC at release 3, and awake from its operating point, at 100 nA
+* woken with charges, woken quiet, and awake from its operating point, at 100 nA
 xwake vdda vddd 0 in_wake hit_wake ib_wake it_wake ir_wake vddd 0 0 0 0 bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_core
 xquiet vdda vddd 0 in_quiet hit_quiet ib_quiet it_quiet ir_quiet vddd 0 0 0 0 bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_core
-xlate vdda vddd 0 in_late hit_late ib_late it_late ir_late vddd 0 0 0 0 bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_core
 xref vdda vddd 0 in_ref hit_ref ib_ref it_ref ir_ref vddd 0 0 0 0 vddd 0 0 0 0 channel_core
 xdet_wake in_wake 0 detector leak=100n
 xdet_quiet in_quiet 0 detector leak=100n
-xdet_late in_late 0 detector leak=100n
 xdet_ref in_ref 0 detector leak=100n
 
 * the same without leakage
@@ -44,7 +41,6 @@ chit hit 0 10f
 .ends bench_feed
 xfeed_wake ib_wake it_wake ir_wake hit_wake vbench bench_feed
 xfeed_quiet ib_quiet it_quiet ir_quiet hit_quiet vbench bench_feed
-xfeed_late ib_late it_late ir_late hit_late vbench bench_feed
 xfeed_ref ib_ref it_ref ir_ref hit_ref vbench bench_feed
 xfeed_wake_dark ib_wake_dark it_wake_dark ir_wake_dark hit_wake_dark vbench bench_feed
 xfeed_quiet_dark ib_quiet_dark it_quiet_dark ir_quiet_dark hit_quiet_dark vbench bench_feed
@@ -61,27 +57,24 @@ gq_ref in_ref 0 mon 0 1u
 gq_wake_dark in_wake_dark 0 mon 0 1u
 gq_ref_dark in_ref_dark 0 mon 0 1u
 
-* 10 fC timed to peak at S2 as hold_cpl opens, a recorded case that gates nothing
-xq_late in_late 0 mon_late charge q=10 t={release3-25n}
-
 .control
 save v(en) v(boost_d) v(hold_cpl_d) v(mon) v(ready)
 + v(xwake.xloops.dp) v(xwake.xloops.dn) v(xquiet.xloops.dp) v(xquiet.xloops.dn)
-+ v(xlate.xloops.dp) v(xlate.xloops.dn) v(xref.xloops.dp) v(xref.xloops.dn)
++ v(xref.xloops.dp) v(xref.xloops.dn)
 + v(xwake_dark.xloops.dp) v(xwake_dark.xloops.dn) v(xquiet_dark.xloops.dp) v(xquiet_dark.xloops.dn)
 + v(xref_dark.xloops.dp) v(xref_dark.xloops.dn)
 + v(xquiet.xloops.out) v(xquiet.xloops.s2) v(xref.xloops.out) v(xref.xloops.s2)
 + v(xquiet_dark.xloops.out) v(xquiet_dark.xloops.s2) v(xref_dark.xloops.out) v(xref_dark.xloops.s2)
 + v(in_quiet) v(xquiet.xloops.vsink) v(xquiet.xloops.vsinkb) v(xquiet.xloops.vfeed) v(xquiet.xloops.vfeedb)
 + v(xquiet.xloops.vbp) v(xquiet.xloops.vbl) v(xquiet.xloops.vcasn) v(xquiet.xloops.rep_pre)
-tran 0.2n 6.6u 0 1n
+* 2 ns steps between the pulses read the same wake time as 1 ns and save a sixth of the run
+tran 0.2n 6.0u 0 2n
 let dpdn_ref = v(xref.xloops.dp) - v(xref.xloops.dn)
 let dpdn_wake = v(xwake.xloops.dp) - v(xwake.xloops.dn)
 let dpdn_quiet = v(xquiet.xloops.dp) - v(xquiet.xloops.dn)
 let dpdn_ref_dark = v(xref_dark.xloops.dp) - v(xref_dark.xloops.dn)
 let dpdn_wake_dark = v(xwake_dark.xloops.dp) - v(xwake_dark.xloops.dn)
 let dpdn_quiet_dark = v(xquiet_dark.xloops.dp) - v(xquiet_dark.xloops.dn)
-let dpdn_late = v(xlate.xloops.dp) - v(xlate.xloops.dn)
 let en = v(en)
 let hold_cpl = v(hold_cpl_d)
 let mon = v(mon)
@@ -99,14 +92,14 @@ meas tran line_vbl find v(xquiet.xloops.vbl) when v(boost_d)=0.9 rise=1
 meas tran line_vcasn find v(xquiet.xloops.vcasn) when v(boost_d)=0.9 rise=1
 meas tran line_rep_pre find v(xquiet.xloops.rep_pre) when v(boost_d)=0.9 rise=1
 meas tran line_in find v(in_quiet) when v(boost_d)=0.9 rise=1
-meas tran settled_vsink find v(xquiet.xloops.vsink) at=6.5u
-meas tran settled_vsinkb find v(xquiet.xloops.vsinkb) at=6.5u
-meas tran settled_vfeed find v(xquiet.xloops.vfeed) at=6.5u
-meas tran settled_vfeedb find v(xquiet.xloops.vfeedb) at=6.5u
-meas tran settled_vbp find v(xquiet.xloops.vbp) at=6.5u
-meas tran settled_vbl find v(xquiet.xloops.vbl) at=6.5u
-meas tran settled_vcasn find v(xquiet.xloops.vcasn) at=6.5u
-meas tran settled_in find v(in_quiet) at=6.5u
+meas tran settled_vsink find v(xquiet.xloops.vsink) at=5.9u
+meas tran settled_vsinkb find v(xquiet.xloops.vsinkb) at=5.9u
+meas tran settled_vfeed find v(xquiet.xloops.vfeed) at=5.9u
+meas tran settled_vfeedb find v(xquiet.xloops.vfeedb) at=5.9u
+meas tran settled_vbp find v(xquiet.xloops.vbp) at=5.9u
+meas tran settled_vbl find v(xquiet.xloops.vbl) at=5.9u
+meas tran settled_vcasn find v(xquiet.xloops.vcasn) at=5.9u
+meas tran settled_in find v(in_quiet) at=5.9u
 
 * residues at release 3 of the woken quiet channels, against the awake channel (which carries the pulse train)
 * and against their own level at the end of the record
@@ -114,14 +107,14 @@ meas tran out_release3 find v(xquiet.xloops.out) when v(hold_cpl_d)=0.9 fall=1
 meas tran s2_release3 find v(xquiet.xloops.s2) when v(hold_cpl_d)=0.9 fall=1
 meas tran out_awake find v(xref.xloops.out) when v(hold_cpl_d)=0.9 fall=1
 meas tran s2_awake find v(xref.xloops.s2) when v(hold_cpl_d)=0.9 fall=1
-meas tran out_end find v(xquiet.xloops.out) at=6.5u
-meas tran s2_end find v(xquiet.xloops.s2) at=6.5u
+meas tran out_end find v(xquiet.xloops.out) at=5.9u
+meas tran s2_end find v(xquiet.xloops.s2) at=5.9u
 meas tran out_release3_dark find v(xquiet_dark.xloops.out) when v(hold_cpl_d)=0.9 fall=1
 meas tran s2_release3_dark find v(xquiet_dark.xloops.s2) when v(hold_cpl_d)=0.9 fall=1
 meas tran out_awake_dark find v(xref_dark.xloops.out) when v(hold_cpl_d)=0.9 fall=1
 meas tran s2_awake_dark find v(xref_dark.xloops.s2) when v(hold_cpl_d)=0.9 fall=1
-meas tran out_end_dark find v(xquiet_dark.xloops.out) at=6.5u
-meas tran s2_end_dark find v(xquiet_dark.xloops.s2) at=6.5u
+meas tran out_end_dark find v(xquiet_dark.xloops.out) at=5.9u
+meas tran s2_end_dark find v(xquiet_dark.xloops.s2) at=5.9u
 let out_residue_awake_mv = (out_release3 - out_awake) * 1000
 let s2_residue_awake_mv = (s2_release3 - s2_awake) * 1000
 let out_residue_end_mv = (out_release3 - out_end) * 1000
@@ -139,6 +132,6 @@ print release3_us ready_us
 
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt dpdn_ref dpdn_wake dpdn_quiet dpdn_ref_dark dpdn_wake_dark dpdn_quiet_dark dpdn_late mon en hold_cpl
+wrdata wake.txt dpdn_ref dpdn_wake dpdn_quiet dpdn_ref_dark dpdn_wake_dark dpdn_quiet_dark mon en hold_cpl
 .endc
 .end

@@ -31,7 +31,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - A charge at S2 when ``hold_cpl`` opens is frozen onto the signal capacitor. At ss_cold 2 fC leaves 1.43 fC of error and a wake-up of 3.3 to 3.7 us, and a 10 fC hit moves the threshold by about 10 fC until tau_ac removes it.
      - serious
      - No bench charge falls in the 150 ns before release 3. A recorded case with 10 fC at release 3 measures the recovery, and the datasheet states it.
-     - ``recovery_10fc_us`` printed by ``wake``. It gates nothing.
+     - ``recovery_10fc_us`` printed by the ``recovery`` run of the datasheet's configuration (``make plots``) at every corner, and stated in the datasheet. It gates nothing, so it runs outside CI.
    * - DR-5
      - A sequencer clocked at 40 MHz in sleep draws about 0.9 uA a flop, so two synchroniser flops and the analog share make 3.1 uA against 2 uA. ``d_cosim`` draws no supply current, so the sleep row would pass on a failing circuit.
      - serious

@@ -345,7 +345,7 @@ LEAKAGES = {"100na": "", "0na": "_dark"}
 
 def _wake(folder, arguments):
     channels = [name + suffix for suffix in LEAKAGES.values() for name in ("dpdn_ref", "dpdn_wake", "dpdn_quiet")]
-    data = read_table(folder / "wake.txt", channels + ["dpdn_late", "mon", "en", "hold_cpl"])
+    data = read_table(folder / "wake.txt", channels + ["mon", "en", "hold_cpl"])
     times, level = data["time"], _level(arguments)
 
     # both leakages are printed before a failure of either is raised
@@ -364,14 +364,21 @@ def _wake(folder, arguments):
         raise MeasureError("; ".join(failures))
     print(f"wake_us = {max(whole for whole, *_ in results.values()) * 1e6:.4f}")
 
+
+def _recovery(folder, arguments):
+    data = read_table(folder / "recovery.txt", ["dpdn_ref", "dpdn_quiet", "dpdn_late", "mon", "hold_cpl"])
+    times, level = data["time"], _level(arguments)
+    charges = pulses(times, data["mon"])
+    if not charges:
+        raise MeasureError("the awake channel got no test charge")
+    volts_per_fc = amplitudes(times, data["dpdn_ref"], charges[:1], arguments.window or 100e-9)[0] / charges[0][1]
+    if volts_per_fc <= 0:
+        raise MeasureError("the awake channel gave no pulse for its charge")
     releases = crossings(times, data["hold_cpl"], level, rising=False)
     if not releases:
         raise MeasureError("hold_cpl never falls in the record")
-    try:
-        late = recovery_time(times, data["dpdn_late"], data["dpdn_quiet"], results["100na"][3], releases[-1])
-        print(f"recovery_10fc_us = {late * 1e6:.4f}")
-    except MeasureError as error:
-        print(f"note: 10 fC at release 3 did not recover within the record: {error}")
+    late = recovery_time(times, data["dpdn_late"], data["dpdn_quiet"], volts_per_fc, releases[-1])
+    print(f"recovery_10fc_us = {late * 1e6:.4f}")
 
 
 def _code_table(path, column, least):
@@ -417,7 +424,7 @@ def _enc(folder, arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["function", "wake", "trim", "enc"])
+    parser.add_argument("figure", choices=["function", "wake", "recovery", "trim", "enc"])
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--level", type=float, help="logic threshold in V (default half of $SIGNOFF_VDDD)")
     parser.add_argument("--threshold-fc", type=float, default=1.0, help="charge above which a hit is expected")
@@ -426,7 +433,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         folder = _folder(arguments)
-        {"function": _function, "wake": _wake, "trim": _trim, "enc": _enc}[arguments.figure](folder, arguments)
+        {"function": _function, "wake": _wake, "recovery": _recovery, "trim": _trim, "enc": _enc}[arguments.figure](folder, arguments)
     except MeasureError as error:
         print(f"Error: {error}")
         return 1

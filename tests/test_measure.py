@@ -274,10 +274,7 @@ def test_wake_recovery():
 
 
 def write_wake(folder, ends, dark=True):
-    """wake.txt with the threshold of each leakage back in its band at ends[leakage]; gain settles by 1.4 us.
-
-    The 10 fC channel is 1 fC off at release 3 and back within 0.2 fC 0.4 us later.
-    """
+    """wake.txt with the threshold of each leakage back in its band at ends[leakage]; gain settles by 1.4 us."""
     times = grid(3e-6)
     starts = [0.3e-6, 0.5e-6, 0.7e-6, 1.1e-6, 1.3e-6, 1.5e-6, 1.7e-6, 1.9e-6, 2.1e-6, 2.3e-6, 2.5e-6]
     errors = [1.0, 1.0, 1.0, 0.3, 0.1, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
@@ -288,9 +285,7 @@ def write_wake(folder, ends, dark=True):
             continue
         reference, woken, quiet = wake_channels(times, starts, errors, held_then_released(ends[leakage]))
         columns.update({"dpdn_ref" + suffix: reference, "dpdn_wake" + suffix: woken, "dpdn_quiet" + suffix: quiet})
-    late = [value + GAIN * max(0.0, 1 - (time - 1e-6) / 0.5e-6) if time >= 1e-6 else value
-            for time, value in zip(times, columns["dpdn_quiet"])]
-    columns.update({"dpdn_late": late, "mon": mon, "en": step(times, 0.1e-6),
+    columns.update({"mon": mon, "en": step(times, 0.1e-6),
                     "hold_cpl": [1.8 - value for value in step(times, 1e-6)]})
     write_record(folder / "wake.txt", times, columns)
 
@@ -307,7 +302,6 @@ def test_wake_command_prints_the_later_leakage(tmp_path, capsys, ends, wake_us):
         assert float(figures[f"threshold_settled_{leakage}_us"]) == pytest.approx(threshold, abs=1e-4)
         assert float(figures[f"gain_settled_{leakage}_us"]) == pytest.approx(1.3, abs=2e-3)
         assert float(figures[f"wake_{leakage}_us"]) == pytest.approx(threshold, abs=1e-4)
-    assert figures["recovery_10fc_us"] == "0.4000"
 
 
 def test_wake_command_needs_both_leakages(tmp_path, capsys):
@@ -322,6 +316,47 @@ def test_wake_command_fails_when_one_leakage_never_settles(tmp_path, capsys):
     assert measure.main(["wake", "--dir", str(tmp_path), "--level", "0.9"]) == 1
     out = capsys.readouterr().out
     assert "Error:" in out and "at 0na" in out and "wake_us" not in printed(out)
+
+
+
+def write_recovery(folder, offset_fc=1.0, back_us=0.5, columns=None):
+    """recovery.txt whose 10 fC channel is offset_fc off at release 3 (1 us) and falls back linearly over back_us."""
+    times = grid(3e-6)
+    quiet = [-GAIN] * len(times)
+    mon = triangle(times, 0.3e-6, 2.0)
+    reference = add([BASE] * len(times), shaped(times, 0.3e-6, 2 * GAIN))
+    late = [value + GAIN * offset_fc * max(0.0, 1 - (time - 1e-6) / (back_us * 1e-6)) if time >= 1e-6 else value
+            for time, value in zip(times, quiet)]
+    record = {"dpdn_ref": reference, "dpdn_quiet": quiet, "dpdn_late": late, "mon": mon,
+              "hold_cpl": [1.8 - value for value in step(times, 1e-6)]}
+    write_record(folder / "recovery.txt", times, {name: record[name] for name in (columns or record)})
+
+
+@pytest.mark.parametrize("offset_fc, back_us, recovery", [(1.0, 0.5, "0.4000"), (2.0, 0.5, "0.4500"), (1.0, 1.0, "0.8000")])
+def test_recovery_command(tmp_path, capsys, offset_fc, back_us, recovery):
+    write_recovery(tmp_path, offset_fc, back_us)
+    assert measure.main(["recovery", "--dir", str(tmp_path), "--level", "0.9"]) == 0
+    assert printed(capsys.readouterr().out)["recovery_10fc_us"] == recovery
+
+
+def test_recovery_command_needs_every_channel(tmp_path, capsys):
+    write_recovery(tmp_path, columns=["dpdn_ref", "dpdn_quiet", "mon", "hold_cpl"])
+    assert measure.main(["recovery", "--dir", str(tmp_path), "--level", "0.9"]) == 1
+    out = capsys.readouterr().out
+    assert "Error:" in out and "dpdn_late" in out and "recovery_10fc_us" not in printed(out)
+
+
+def test_recovery_command_needs_a_release(tmp_path, capsys):
+    write_recovery(tmp_path)
+    text = (tmp_path / "recovery.txt").read_text().splitlines()
+    header = text[0].split()
+    column = header.index("hold_cpl")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        row[column] = "1.8"
+    (tmp_path / "recovery.txt").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    assert measure.main(["recovery", "--dir", str(tmp_path), "--level", "0.9"]) == 1
+    assert "hold_cpl never falls" in capsys.readouterr().out
 
 
 # trim

@@ -43,7 +43,8 @@ gq_ref in_ref 0 mon 0 1u
 .control
 save v(vddd) v(en) v(hold_cpl_d) v(mon)
 + v(xwake.xloops.dp) v(xwake.xloops.dn) v(xquiet.xloops.dp) v(xquiet.xloops.dn) v(xref.xloops.dp) v(xref.xloops.dn)
-tran 0.2n 3.5u 0 1n
+* 2 ns steps between the pulses, as in the wake bench
+tran 0.2n 3.5u 0 2n
 let half = v(vddd)[0] / 2
 set level = $&half
 meas tran release3_s when v(hold_cpl_d)=$level fall=1

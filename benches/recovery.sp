@@ -1,0 +1,60 @@
+* recovery: 10 fC at S2 as hold_cpl opens, against a channel woken without charges; en at 100 ns
+
+.include $ROOT/netlist/channel.spice
+.include $ROOT/benches/fixture.spice
+
+.param vddd=1.8
+
+* release 3 of wake_seq's default phase lengths, when the first clock edge after en is not taken
+.param release3=1.4785u
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vbench vbench 0 {vdd}
+
+xclk clk 0 logic_source high={vddd} delay=0 period=25n width=11.5n
+xrst rst_n 0 logic_source high={vddd} delay=0 period=1 width=1
+xen en 0 logic_source high={vddd} delay=100n period=1 width=1
+xseq vddd 0 clk rst_n en bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d ready sequencer
+cready ready 0 10f
+
+* woken with 10 fC at release 3, woken quiet, and awake from its operating point, at 100 nA
+xlate vdda vddd 0 in_late hit_late ib_late it_late ir_late vddd 0 0 0 0 bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_core
+xquiet vdda vddd 0 in_quiet hit_quiet ib_quiet it_quiet ir_quiet vddd 0 0 0 0 bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_core
+xref vdda vddd 0 in_ref hit_ref ib_ref it_ref ir_ref vddd 0 0 0 0 vddd 0 0 0 0 channel_core
+xdet_late in_late 0 detector leak=100n
+xdet_quiet in_quiet 0 detector leak=100n
+xdet_ref in_ref 0 detector leak=100n
+
+.subckt bench_feed ib it ir hit vbench
+ib vbench ib 10u
+it vbench it {ith_ua*1u}
+ir vbench ir {itrim_ua*1u}
+chit hit 0 10f
+.ends bench_feed
+xfeed_late ib_late it_late ir_late hit_late vbench bench_feed
+xfeed_quiet ib_quiet it_quiet ir_quiet hit_quiet vbench bench_feed
+xfeed_ref ib_ref it_ref ir_ref hit_ref vbench bench_feed
+
+* 2 fC on the awake channel for its gain, and 10 fC timed to peak at S2 as hold_cpl opens
+xq_ref in_ref 0 mon charge q=2 t=0.3u
+xq_late in_late 0 mon_late charge q=10 t={release3-25n}
+
+.control
+save v(hold_cpl_d) v(mon) v(xlate.xloops.dp) v(xlate.xloops.dn) v(xquiet.xloops.dp) v(xquiet.xloops.dn)
++ v(xref.xloops.dp) v(xref.xloops.dn)
+tran 0.2n 6.0u 0 2n
+let dpdn_ref = v(xref.xloops.dp) - v(xref.xloops.dn)
+let dpdn_quiet = v(xquiet.xloops.dp) - v(xquiet.xloops.dn)
+let dpdn_late = v(xlate.xloops.dp) - v(xlate.xloops.dn)
+let mon = v(mon)
+let hold_cpl = v(hold_cpl_d)
+meas tran release3_s when v(hold_cpl_d)=0.9 fall=1
+let release3_us = release3_s * 1e6
+print release3_us
+
+set wr_singlescale
+set wr_vecnames
+wrdata recovery.txt dpdn_ref dpdn_quiet dpdn_late mon hold_cpl
+.endc
+.end

@@ -74,37 +74,43 @@ Open items are listed in `signoff/pending` and printed at the end of every run. 
 | tool | use |
 |---|---|
 | signoff | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
-| ngspice 45 with d_cosim | every bench; the sequencer runs in Icarus through d_cosim |
-| xschem | netlists of the leaf cells, with the kit's xschemrc |
-| Icarus Verilog | the sequencer, with the kit's functional model of the clock gate |
-| sky130A under `$PDK_ROOT` | device models, symbols and standard-cell models |
-| Magic, Netgen and KLayout | the preamplifier's layout, its extraction, DRC and LVS (run by signoff), and the layout images |
-| Python 3 with pytest | the benches' own measurements (`scripts/measure.py`) and their tests |
+| ngspice 45 with d_cosim | every bench; the sequencer runs in Icarus through d_cosim, except in the sleep and power benches |
+| xschem | netlists of the leaf cells, with the kit's xschemrc, and the schematic image |
+| Icarus Verilog | the sequencer with the kit's functional model of the clock gate, the channel model, the logic bench and the reset test |
+| OpenROAD flow scripts under `$FLOW_HOME`, with Yosys and its built-in `read_slang` | the sequencer placed and routed for sky130hd, and its gate-level netlist |
+| sky130A under `$PDK_ROOT` | device models, symbols, standard cells and their transistor netlists |
+| Magic, Netgen and KLayout | the preamplifier's layout, its extraction, DRC and LVS (run by signoff), the layout images, and the comparison of schematic netlists |
+| Python 3 with pytest | the benches' own measurements, the model's fits and their tests |
+| matplotlib, rsvg-convert | the datasheet's curves and the schematic image, outside CI |
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | `xschem/` | the eight leaf cells |
-| `netlist/` | `channel.spice` (the levels above the leaves, with the three loops closed across their port pairs) and `sequencer.spice` |
+| `netlist/` | `channel.spice` (the levels above the leaves, with the three loops closed across their port pairs), `sequencer.spice` (the sequencer through d_cosim) and `channel_gates.spice` (the channel with the sequencer's gate-level netlist) |
 | `rtl/` | `wake_seq.sv` and its co-simulation wrapper |
+| `model/` | the real-number channel model and its Icarus benches |
+| `flow/` | the OpenROAD flow's configuration, constraints and script for `wake_seq` |
 | `layout/` | `preamp.tcl`, the Magic script that draws the preamplifier, and the script of its image |
-| `benches/` | one ngspice deck for each bench, and the shared detector and sources |
-| `scripts/` | hit counting, wake-up time and trim arithmetic |
+| `benches/` | one ngspice deck for each bench, the model's block decks, the shared detector and sources, and the configurations of the crossings and the datasheet's curves |
+| `scripts/` | hit counting, wake-up time and trim arithmetic, the model's fits, the logic bench's runner, the flow's figures, the gate-level converter, the schematic comparison and the curves |
 | `signoff/` | the channel's configuration, the preamplifier's configuration, the locked limits and the open items |
-| `tests/` | the measurements' tests, their cases, and the planted faults (`tests/faults/`) |
-| `doc/` | design review, design failures, crossings, the preamplifier layout, attempts |
+| `tests/` | the measurements' tests, their cases, the logic bench and reset test (`tests/logic/`), and the planted faults (`tests/faults/`) |
+| `doc/` | datasheet, channel model, design review, design failures, crossings, the preamplifier layout, attempts |
 
 ## Configurations and planted faults
 
-`signoff/channel.toml` (kind models) holds every row of the specification and the project's rows with the supplies apart, run on the whole channel with the preamplifier extracted. `signoff/preamp.toml` (kind analog) draws, checks and extracts the preamplifier and holds its phase-margin row. Each planted fault is a patch applied by signoff to a copy of the project.
+`signoff/channel.toml` (kind models) holds every row of the specification, the project's rows with the supplies apart and the model's own wake-up row, run on the whole channel with the preamplifier extracted. Its `model` and `agreement` benches are commands that simulate the blocks at the corner and run the channel model; `logic` and `flow` are commands that no corner bears on. `signoff/preamp.toml` (kind analog) draws, checks and extracts the preamplifier and holds its phase-margin row. Each planted fault is a patch applied by signoff to a copy of the project.
 
 | fault | patch | caught by |
 |---|---|---|
 | the shaper's source follower drawn with a standard-threshold device | `tests/faults/follower_standard_vt.patch` | the gain row |
+| the bypass NMOS at the gate of Mf drawn at the hold switch's width, whose charge reaches the model through the block wake deck | `tests/faults/bypass_wide.patch` | the `wake_model` row |
 | the hold switch's drain left off `rep_pre` in the layout | `tests/faults/hold_drain_open.patch` | LVS of the preamplifier |
+| `hold_cpl` released in the same cycle as `hold_shp` | `tests/faults/hold_cpl_with_hold_shp.patch` | the logic bench |
 
-Benches that measure a static figure (gain, ENC, threshold, walk, trim, loops, supply rejection) run the channel in its run state, with the sequencer's outputs held at their run levels, from its operating point. The function, wake, power and sleep benches run the sequencer itself.
+Benches that measure a static figure (gain, ENC, threshold, walk, trim, loops, supply rejection) run the channel in its run state, with the sequencer's outputs held at their run levels, from its operating point. The function and wake benches run the sequencer's RTL through d_cosim, and the power and sleep benches its gate-level netlist as transistors, with the clock running at the pin.
 
 ## CI
 
