@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once at each crossing of process, supply, temperature and passives that the sign-off corners leave out. These runs are made by ``make crossings``, never by CI. Every figure comes from the schematic, with the preamplifier extracted from its layout. The run was made on commit 4233764.
+Each block's shortest bench was run once at each crossing of process, supply, temperature and passives that the sign-off corners leave out. These runs are made by ``make crossings``, never by CI. Every figure comes from the schematic, with the preamplifier extracted from its layout. The run was made on commit 05341f2.
 
 .. list-table::
    :header-rows: 1
@@ -252,21 +252,21 @@ A range gives the least and the greatest value where the bench prints one for ea
    * - ``sleep.idd_ua``
      - at most 2
      - uA
-     - 0.00031526
-     - 0.037645
-     - 0.0019738
-     - 0.00041176
+     - 0.23777
+     - 0.40988
+     - 0.25576
+     - 0.34439
    * - ``power.ready_us``
      - recorded
      - us
-     - 1.5782
-     - 1.5782
-     - 1.5782
-     - 1.5782
+     - 1.5765
+     - 1.5761
+     - 1.5765
+     - 1.576
    * - ``power.power_mw``
      - recorded
      - mW
-     - 0.64552
-     - 0.67939
-     - 0.68223
-     - 0.74461
+     - 0.64578
+     - 0.67944
+     - 0.68217
+     - 0.74484
