@@ -24,8 +24,9 @@ cready ready 0 10f
 
 .control
 save i(vdda) i(vddd) v(ready) v(vdda) v(vddd)
-* the sequencer's standard cells lost counts at steps of 0.5 and 2 ns, so the step is held at 0.1 ns
-tran 0.1n 2.5u 0 0.1n
+* the sequencer's standard cells lost counts at steps of 0.5 and 2 ns, so the step is held at 0.2 ns,
+* which gave the same ready time and power as 0.1 ns
+tran 0.1n 2.5u 0 0.2n
 let half = v(vddd)[0] / 2
 set level = $&half
 

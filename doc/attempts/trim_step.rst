@@ -40,4 +40,4 @@ Attempts
 Result
 ------
 
-The span row is met, and the step row stays unmet, printed by every whole run with its best figure of 0.0411 fC (ss_cold) against 0.040 fC. A closing path that was not tried is a segmented DAC with separate unit currents above and below mid-code, sized to the simulated curve at each corner, or a larger feedback current in the preamplifier, which lowers the compression of ``out`` at the cost of its decay time and noise.
+The span row is met, and the step row stays unmet, printed by every whole run with its best figure against 0.040 fC. After the shaper's C1, C2 and R4 were cut for a 25 ns peaking time, the largest step reads 0.0414, 0.0404 and 0.0419 fC at tt, ss_cold and ff_hot, with a span of 0.610, 0.609 and 0.611 fC (``trim`` bench in the whole run of commit 05341f2). The best figure is now 0.0404 fC at ss_cold. A closing path that was not tried is a segmented DAC with separate unit currents above and below mid-code, sized to the simulated curve at each corner, or a larger feedback current in the preamplifier, which lowers the compression of ``out`` at the cost of its decay time and noise.
