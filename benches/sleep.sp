@@ -26,10 +26,10 @@ cready ready 0 10f
 .control
 save i(vdda) i(vddd)
 * the sequencer's current is almost all in the clock edges at the clock gate, so the step is 0.05 ns
-* and the average runs over 12 whole periods
-tran 0.05n 0.45u 0 0.05n
-meas tran ia avg i(vdda) from=0.15u to=0.45u
-meas tran id avg i(vddd) from=0.15u to=0.45u
+* and the average runs over 8 whole periods
+tran 0.05n 0.35u 0 0.05n
+meas tran ia avg i(vdda) from=0.15u to=0.35u
+meas tran id avg i(vddd) from=0.15u to=0.35u
 let idd_ua = -(ia + id) * 1e6
 print idd_ua
 .endc

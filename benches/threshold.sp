@@ -47,8 +47,8 @@ tran 0.1n 250n 0 0.5n
 meas tran fired max v(hit) from=50n to=250n
 set fired_high = $&fired
 
-* bisection, 5 halvings of 0.5 fC, which leave 0.016 fC against a sigma near 0.07 fC
-repeat 5
+* bisection, 4 halvings of 0.5 fC, which leave 0.031 fC against a sigma near 0.07 fC
+repeat 4
   let middle = ($low + $high) / 2
   set mid = $&middle
   alterparam qtest = $mid

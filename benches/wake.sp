@@ -68,7 +68,8 @@ save v(en) v(boost_d) v(hold_cpl_d) v(mon) v(ready)
 + v(in_quiet) v(xquiet.xloops.vsink) v(xquiet.xloops.vsinkb) v(xquiet.xloops.vfeed) v(xquiet.xloops.vfeedb)
 + v(xquiet.xloops.vbp) v(xquiet.xloops.vbl) v(xquiet.xloops.vcasn) v(xquiet.xloops.rep_pre)
 * 2 ns steps between the pulses read the same wake time as 1 ns and save a sixth of the run
-tran 0.2n 6.0u 0 2n
+* the record runs 3 tau_ac of ss_cold (1.4 us) past release 3
+tran 0.2n 5.7u 0 2n
 let dpdn_ref = v(xref.xloops.dp) - v(xref.xloops.dn)
 let dpdn_wake = v(xwake.xloops.dp) - v(xwake.xloops.dn)
 let dpdn_quiet = v(xquiet.xloops.dp) - v(xquiet.xloops.dn)
@@ -92,14 +93,14 @@ meas tran line_vbl find v(xquiet.xloops.vbl) when v(boost_d)=0.9 rise=1
 meas tran line_vcasn find v(xquiet.xloops.vcasn) when v(boost_d)=0.9 rise=1
 meas tran line_rep_pre find v(xquiet.xloops.rep_pre) when v(boost_d)=0.9 rise=1
 meas tran line_in find v(in_quiet) when v(boost_d)=0.9 rise=1
-meas tran settled_vsink find v(xquiet.xloops.vsink) at=5.9u
-meas tran settled_vsinkb find v(xquiet.xloops.vsinkb) at=5.9u
-meas tran settled_vfeed find v(xquiet.xloops.vfeed) at=5.9u
-meas tran settled_vfeedb find v(xquiet.xloops.vfeedb) at=5.9u
-meas tran settled_vbp find v(xquiet.xloops.vbp) at=5.9u
-meas tran settled_vbl find v(xquiet.xloops.vbl) at=5.9u
-meas tran settled_vcasn find v(xquiet.xloops.vcasn) at=5.9u
-meas tran settled_in find v(in_quiet) at=5.9u
+meas tran settled_vsink find v(xquiet.xloops.vsink) at=5.6u
+meas tran settled_vsinkb find v(xquiet.xloops.vsinkb) at=5.6u
+meas tran settled_vfeed find v(xquiet.xloops.vfeed) at=5.6u
+meas tran settled_vfeedb find v(xquiet.xloops.vfeedb) at=5.6u
+meas tran settled_vbp find v(xquiet.xloops.vbp) at=5.6u
+meas tran settled_vbl find v(xquiet.xloops.vbl) at=5.6u
+meas tran settled_vcasn find v(xquiet.xloops.vcasn) at=5.6u
+meas tran settled_in find v(in_quiet) at=5.6u
 
 * residues at release 3 of the woken quiet channels, against the awake channel (which carries the pulse train)
 * and against their own level at the end of the record
@@ -107,14 +108,14 @@ meas tran out_release3 find v(xquiet.xloops.out) when v(hold_cpl_d)=0.9 fall=1
 meas tran s2_release3 find v(xquiet.xloops.s2) when v(hold_cpl_d)=0.9 fall=1
 meas tran out_awake find v(xref.xloops.out) when v(hold_cpl_d)=0.9 fall=1
 meas tran s2_awake find v(xref.xloops.s2) when v(hold_cpl_d)=0.9 fall=1
-meas tran out_end find v(xquiet.xloops.out) at=5.9u
-meas tran s2_end find v(xquiet.xloops.s2) at=5.9u
+meas tran out_end find v(xquiet.xloops.out) at=5.6u
+meas tran s2_end find v(xquiet.xloops.s2) at=5.6u
 meas tran out_release3_dark find v(xquiet_dark.xloops.out) when v(hold_cpl_d)=0.9 fall=1
 meas tran s2_release3_dark find v(xquiet_dark.xloops.s2) when v(hold_cpl_d)=0.9 fall=1
 meas tran out_awake_dark find v(xref_dark.xloops.out) when v(hold_cpl_d)=0.9 fall=1
 meas tran s2_awake_dark find v(xref_dark.xloops.s2) when v(hold_cpl_d)=0.9 fall=1
-meas tran out_end_dark find v(xquiet_dark.xloops.out) at=5.9u
-meas tran s2_end_dark find v(xquiet_dark.xloops.s2) at=5.9u
+meas tran out_end_dark find v(xquiet_dark.xloops.out) at=5.6u
+meas tran s2_end_dark find v(xquiet_dark.xloops.s2) at=5.6u
 let out_residue_awake_mv = (out_release3 - out_awake) * 1000
 let s2_residue_awake_mv = (s2_release3 - s2_awake) * 1000
 let out_residue_end_mv = (out_release3 - out_end) * 1000
