@@ -56,7 +56,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - CI time was undercounted. The plan's own run times give about 95 core-minutes, and about 135 with the planted faults.
      - minor
      - A budget of 120 core-minutes with faults. The threshold search starts from the DC estimate and the wake starts from the sleep operating point.
-     - CI wall time and core count in the README.
+     - CI wall time, core count and CPU time printed by ``.ci/run`` and written in the README with the run.
    * - DR-10
      - The parallel noise term was 280 e. Mf carries 400 nA and the sink adds its own shot noise, so it is about 400 e.
      - minor

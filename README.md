@@ -15,51 +15,43 @@ A duty-cycled charge-sensitive readout channel in sky130A for an industrial radi
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make test`) on a clean clone of commit d7297db, which took 1079 s on 8 cores and ended SIGNOFF OPEN for the channel and SIGNOFF PASS for the preamplifier. In every channel bench the preamplifier is simulated from its extracted layout (capacitance only) and the other seven cells from their schematics with estimated wire loads, so signoff labels each figure "schematic". The real-number model does not exist yet, so no figure comes from it.
+Every figure below comes from one whole run of `.ci/run` (`make test`) on a clean clone of commit 737b420, which took 924 s on 8 cores (90 core-minutes of CPU time) and ended SIGNOFF OPEN for the channel and SIGNOFF PASS for the preamplifier. In every channel bench the preamplifier is simulated from its extracted layout (capacitance only) and the other seven cells from their schematics with estimated wire loads, so signoff labels each figure "schematic". The model rows come from the real-number model with parameters fitted to block simulations at the same corner. The datasheet (`doc/datasheet.rst`) gives the same run in more detail, with its curves.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | function errors (`function`, `function_typ`) | 0 | 0 | 0 | 0 | met |
 | function, vdda 1.9 V / vddd 1.7 V and 1.7 V / 1.9 V | 0 | 0 and 0 | 0 and 0 | 0 and 0 | met |
-| wake-up | 3 us | 1.394 us | 1.397 us | 1.391 us | met |
-| wake-up, stretch | 1.5 us | 1.394 us | 1.397 us | 1.391 us | met |
-| gain at the comparator input, -40 and 85 C, 0 and 100 nA | 70 to 130 mV/fC | 85.1 to 110.6 | 84.9 to 108.1 | 79.9 to 104.3 | met |
-| ENC, 5 pF and 100 nA, -40 / 85 C (estimate from .noise) | 1200 e | 829 / 1010 e | 816 / 986 e | 849 / 1048 e | met |
-| threshold sigma, 30 mismatch samples | 0.15 fC | 0.069 fC | | | met |
-| time walk, 1.5 to 10 fC, -40 and 85 C, 0 and 100 nA | 15 ns | 8.0 to 10.4 ns | 10.1 to 12.1 ns | 7.3 to 9.4 ns | met |
-| time walk, supplies apart (both splits) | 15 ns | 9.0 to 9.6 ns | 9.4 to 10.4 ns | 8.9 to 9.5 ns | met |
-| active power | 0.75 mW | 0.718 mW | | | met |
-| power-down current at 85 C | 2 uA | 0.008 uA | 0.002 uA | 0.048 uA | met |
-| supply rejection from vddd at 1 MHz, stretch | 50 dB | 86.2 dB | 75.4 dB | 90.5 dB | met |
-| trim span | 0.6 fC | 0.611 fC | 0.608 fC | 0.610 fC | met |
-| largest trim step | 0.04 fC | 0.0416 fC | 0.0411 fC | 0.0422 fC | unmet, out of reach after three recorded attempts |
+| wake-up (and its 1.5 us stretch) | 3 us | 1.394 us | 1.398 us | 1.392 us | met |
+| gain at the comparator input, -40 and 85 C, 0 and 100 nA | 70 to 130 mV/fC | 85.2 to 111.6 | 86.9 to 111.4 | 77.9 to 102.7 | met |
+| ENC, 5 pF and 100 nA, -40 / 85 C (estimate from .noise) | 1200 e | 868 / 1068 e | 844 / 1038 e | 892 / 1108 e | met |
+| threshold sigma, 30 mismatch samples | 0.15 fC | 0.071 fC | | | met |
+| time walk, 1.5 to 10 fC, -40 and 85 C, 0 and 100 nA | 15 ns | 7.2 to 8.9 ns | 8.5 to 10.0 ns | 6.5 to 8.0 ns | met |
+| time walk, supplies apart (both splits) | 15 ns | 7.6 to 8.3 ns | 8.0 to 8.9 ns | 7.6 to 8.0 ns | met |
+| active power, gate-level sequencer | 0.75 mW | 0.718 mW | | | met |
+| power-down current at 85 C, gate-level sequencer | 2 uA | 0.348 uA | 0.256 uA | 0.616 uA | met |
+| supply rejection from vddd at 1 MHz, stretch | 50 dB | 87.3 dB | 76.5 dB | 91.6 dB | met |
+| trim span | 0.6 fC | 0.610 fC | 0.609 fC | 0.611 fC | met |
+| largest trim step | 0.04 fC | 0.0414 fC | 0.0404 fC | 0.0419 fC | unmet, out of reach after three recorded attempts |
 | phase margin, preamplifier | 60 deg | 76.1 deg | 79.0 deg | 72.4 deg | met |
-| phase margin, S1 / S2 | 60 deg | 93.0 / 108.9 deg | 91.1 / 105.3 deg | 95.4 / 113.0 deg | met |
+| phase margin, S1 / S2 | 60 deg | 97.9 / 101.7 deg | 95.1 / 104.0 deg | 101.3 / 98.0 deg | met |
+| wake-up of the channel model (`wake_model`, model) | 3 us | 1.390 us | 1.391 us | 1.391 us | met |
+| model against transistors, wake-up (`model_agreement`) | 15% | 0.31% | 0.55% | 0.08% | met |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
+| sequencer flow: routing violations, setup and hold slack at slow and fast, 5% derate | 0, 0 ns, 0 ns | 0, 17.72 ns, 0.098 ns | | | met |
 
-The preamplifier's own configuration gave zero DRC errors (KLayout and Magic), an LVS match and a phase margin of 76.1, 79.0 and 72.4 deg on the extracted cell, and its planted layout fault was caught. The channel's planted circuit fault was caught by the gain row.
+The preamplifier's own configuration gave zero DRC errors (KLayout and Magic), an LVS match and a phase margin of 76.1, 79.0 and 72.4 deg on the extracted cell. All four planted faults were caught.
 
-Other figures of the same run, which gate nothing:
+The crossings of process, supply, temperature and passives that the sign-off corners leave out are recorded in `doc/crossings.rst` (`make crossings`, outside CI). Every row with a limit was met there except the largest trim step, as at the corners. The model's records (threshold scan, linearity, wake-up against sleep length and a trim search at start-up) are in `doc/model.rst`.
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| peaking time, -40 / 85 C | 27.1 / 30.8 ns | 30.5 / 34.9 ns | 23.7 / 27.7 ns |
-| `out` residue at release 3 against the awake channel, 100 nA | +0.58 mV | +0.59 mV | -0.10 mV |
-| S2 residue at release 3, 100 nA | +6.7 mV | +6.7 mV | +0.1 mV |
-| recovery from 10 fC at release 3, to within 0.2 fC | 3.71 us | 4.21 us | 3.12 us |
-| `itrim` set by the trim bench | 3.07 uA | 3.06 uA | 2.95 uA |
-| firing charge at codes 0, 15, 16 and 31 against the DC table: common offset, worst departure | 0.015, 0.011 fC | 0.022, 0.016 fC | 0.016, 0.010 fC |
-| span and largest step at the fixture's fixed `itrim` of 3.3 uA | 0.655, 0.0447 fC | 0.656, 0.0445 fC | 0.680, 0.0473 fC |
-
-The peaking time lies above the 25 ns named in the specification's description at tt and ss_cold. It is listed as an open item, and the walk row is met with it. `itrim` is a trim-range reference, as a range DAC would be set at test: the trim bench finds it at each corner and then measures every code, while the other benches use the fixture's fixed 3.3 uA. The figures at that fixed value gate nothing.
-
-The crossings of process, supply, temperature and passives that the sign-off corners leave out are recorded in `doc/crossings.rst` (`make crossings`, outside CI). Every row with a limit was met there except the largest trim step, as at the corners.
-
-Open items are listed in `signoff/pending` and printed at the end of every run. Only SIGNOFF PASS is signed off, and the channel is not signed off yet.
+Open items are listed in `signoff/pending` and printed at the end of every run. Only SIGNOFF PASS is signed off, and the channel is not signed off, because the largest trim step is unmet.
 
 ## Use
 
     make sim            # builds everything and runs the function bench at tt
     make layout         # draws the preamplifier with Magic into build/layout
+    make flow           # places and routes the sequencer with the stock OpenROAD flow into build/flow
+    make gates          # the sequencer's gate-level netlist as the kit's standard-cell subcircuits
+    make logic          # the sequencer's logic bench around the channel model and its reset test
     make test           # builds everything, runs the unit tests and signoff run whole on every configuration, then prints signoff/pending
     make crossings      # each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
     make plots          # the datasheet's curves, outside CI; writes doc/*.png from benches/datasheet.toml
@@ -114,4 +106,4 @@ Benches that measure a static figure (gain, ENC, threshold, walk, trim, loops, s
 
 ## CI
 
-CI wall time and core count are printed on the last line of `.ci/run`. The run named under Results took 1079 s on 8 cores, of which the channel's spec check took 1025 s.
+`.ci/run` prints the wall time, the core count and the CPU time of every process that the test started on its last line. The run named under Results took 924 s on 8 cores and 90 core-minutes of CPU time.
