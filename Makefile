@@ -6,7 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-SEQUENCER := build/rtl/wake_seq.vvp
+LOGIC_SOURCES := rtl/wake_seq.sv rtl/trim_decoder.sv rtl/channel_logic.sv
+SEQUENCER := build/rtl/channel_logic.vvp
+TRIM_MAP := build/rtl/trim_map.spice
 
 CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := slow_cold fast_hot_low slow_passives_low fast_passives_high
@@ -23,22 +25,30 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-rtl: $(SEQUENCER)
+rtl: $(SEQUENCER) $(TRIM_MAP)
 
-$(SEQUENCER): rtl/wake_seq.sv rtl/wake_seq_cosim.sv
+$(SEQUENCER): $(LOGIC_SOURCES) rtl/wake_seq_cosim.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s wake_seq_cosim -o $@ rtl/wake_seq_cosim.sv rtl/wake_seq.sv $(SC_HD)/primitives.v $(SC_HD)/sky130_fd_sc_hd.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s wake_seq_cosim -o $@ rtl/wake_seq_cosim.sv $(LOGIC_SOURCES) $(SC_HD)/primitives.v $(SC_HD)/sky130_fd_sc_hd.v
 
-# sequencer through the stock OpenROAD flow, then as kit cells for the sleep and power benches
+# the decoder's own unit ranks, which the static benches take in place of the logic
+$(TRIM_MAP): rtl/trim_decoder.sv scripts/trim_map_bench.sv scripts/trim_map.py
+	@mkdir -p $(@D)
+	iverilog -g2012 -s trim_map_bench -o build/rtl/trim_map.vvp scripts/trim_map_bench.sv rtl/trim_decoder.sv
+	vvp -n build/rtl/trim_map.vvp > build/rtl/trim_map.log
+	$(PYTHON) scripts/trim_map.py build/rtl/trim_map.log --output $@
+
+# channel logic through the stock OpenROAD flow, then as kit cells for the sleep and power benches
 SC_HD_REF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-FLOW_NETLIST := build/flow/results/sky130hd/wake_seq/base/6_final.v
+FLOW_NETLIST := build/flow/results/sky130hd/channel_logic/base/6_final.v
 FLOW_DB := $(dir $(FLOW_NETLIST))6_final.odb
-GATES := build/gate/wake_seq.spice
-GATES_PORTS := clk rst_n en bias_en boost hold_pre hold_shp hold_cpl ready
+GATES := build/gate/channel_logic.spice
+GATES_PORTS := clk rst_n en $(foreach bit,4 3 2 1 0,trim$(bit)) bias_en boost hold_pre hold_shp hold_cpl ready \
+  $(foreach unit,$(shell seq 0 30),unit_on$(unit))
 
 flow: $(FLOW_NETLIST)
 
-$(FLOW_NETLIST): rtl/wake_seq.sv flow/config.mk flow/constraint.sdc flow/run.sh flow/slack.tcl scripts/flow_figures.py
+$(FLOW_NETLIST): $(LOGIC_SOURCES) flow/config.mk flow/constraint.sdc flow/run.sh flow/slack.tcl scripts/flow_figures.py
 	flow/run.sh build/flow
 
 gates: $(GATES)

@@ -10,8 +10,8 @@ vddd vddd 0 {vddd}
 vbench vbench 0 {vdd}
 
 * run state, trim at mid code
-xdark vdda vddd 0 in0 hit0 ib0 it0 ir0 vddd 0 0 0 0 vddd 0 0 0 0 channel_core
-xleak vdda vddd 0 in1 hit1 ib1 it1 ir1 vddd 0 0 0 0 vddd 0 0 0 0 channel_core
+xdark vdda vddd 0 in0 hit0 ib0 it0 ir0 vddd 0 0 0 0 channel_coded code=16
+xleak vdda vddd 0 in1 hit1 ib1 it1 ir1 vddd 0 0 0 0 channel_coded code=16
 chit0 hit0 0 10f
 chit1 hit1 0 10f
 ib0 vbench ib0 10u

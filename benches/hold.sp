@@ -16,8 +16,8 @@ vbench vbench 0 {vdd}
 vhold_shp hold_shp 0 pwl(0 {vddd} {release2} {vddd} {release2+1n} 0)
 vhold_cpl hold_cpl 0 pwl(0 {vddd} {release3} {vddd} {release3+1n} 0)
 
-xwake vdda vddd 0 in_wake hit_wake ib_wake it_wake ir_wake vddd 0 0 0 0 vddd 0 0 hold_shp hold_cpl channel_core
-xref vdda vddd 0 in_ref hit_ref ib_ref it_ref ir_ref vddd 0 0 0 0 vddd 0 0 0 0 channel_core
+xwake vdda vddd 0 in_wake hit_wake ib_wake it_wake ir_wake vddd 0 0 hold_shp hold_cpl channel_coded code=16
+xref vdda vddd 0 in_ref hit_ref ib_ref it_ref ir_ref vddd 0 0 0 0 channel_coded code=16
 chit_wake hit_wake 0 10f
 chit_ref hit_ref 0 10f
 ib_wake vbench ib_wake 10u

@@ -12,9 +12,9 @@ vddd vddd 0 {vddd}
 vbench vbench 0 {vdd}
 
 * one channel for each broken loop, the other two loops closed
-xpre vdda vddd 0 in0 fb0 ga0 ga0 gb0 gb0 hit0 ib0 it0 ir0 vddd 0 0 0 0 vddd 0 0 0 0 channel_loops
-xsh1 vdda vddd 0 in1 in1 g1 f1 gb1 gb1 hit1 ib1 it1 ir1 vddd 0 0 0 0 vddd 0 0 0 0 channel_loops
-xsh2 vdda vddd 0 in2 in2 ga2 ga2 g2 f2 hit2 ib2 it2 ir2 vddd 0 0 0 0 vddd 0 0 0 0 channel_loops
+xpre vdda vddd 0 in0 fb0 ga0 ga0 gb0 gb0 hit0 ib0 it0 ir0 vddd 0 0 0 0 channel_loops_coded code=16
+xsh1 vdda vddd 0 in1 in1 g1 f1 gb1 gb1 hit1 ib1 it1 ir1 vddd 0 0 0 0 channel_loops_coded code=16
+xsh2 vdda vddd 0 in2 in2 ga2 ga2 g2 f2 hit2 ib2 it2 ir2 vddd 0 0 0 0 channel_loops_coded code=16
 chit0 hit0 0 10f
 chit1 hit1 0 10f
 chit2 hit2 0 10f

@@ -13,7 +13,7 @@ vbench vbench 0 {vdd}
 rpackage vss wire 0.2
 lpackage wire 0 1.5n
 
-xdut vdda vddd vss in hit ibias ith itrim vddd vss vss vss vss vddd vss vss vss vss channel_core
+xdut vdda vddd vss in hit ibias ith itrim vddd vss vss vss vss channel_coded code=16
 chit hit vss 10f
 ibias vbench ibias 10u
 ith vbench ith {ith_ua*1u}

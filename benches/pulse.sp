@@ -10,7 +10,7 @@ vddd vddd 0 {vddd}
 vbench vbench 0 {vdd}
 
 .subckt pulse_channel vdda vddd vbench mon q=1
-xdut vdda vddd 0 in hit ib it ir vddd 0 0 0 0 vddd 0 0 0 0 channel_core
+xdut vdda vddd 0 in hit ib it ir vddd 0 0 0 0 channel_coded code=16
 chit hit 0 10f
 ib vbench ib 10u
 it vbench it {ith_ua*1u}

@@ -16,9 +16,9 @@ xwake vddd 0 bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d ready wake_seque
 cready ready 0 10f
 
 * woken with 10 fC at release 3, woken quiet, and awake from its operating point, at 100 nA
-xlate vdda vddd 0 in_late hit_late ib_late it_late ir_late vddd 0 0 0 0 bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_core
-xquiet vdda vddd 0 in_quiet hit_quiet ib_quiet it_quiet ir_quiet vddd 0 0 0 0 bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_core
-xref vdda vddd 0 in_ref hit_ref ib_ref it_ref ir_ref vddd 0 0 0 0 vddd 0 0 0 0 channel_core
+xlate vdda vddd 0 in_late hit_late ib_late it_late ir_late bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_coded code=16
+xquiet vdda vddd 0 in_quiet hit_quiet ib_quiet it_quiet ir_quiet bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_coded code=16
+xref vdda vddd 0 in_ref hit_ref ib_ref it_ref ir_ref vddd 0 0 0 0 channel_coded code=16
 xdet_late in_late 0 detector leak=100n
 xdet_quiet in_quiet 0 detector leak=100n
 xdet_ref in_ref 0 detector leak=100n

@@ -10,7 +10,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vbench vbench 0 {vdd}
 
-xdut vdda vddd 0 in hit ibias ith itrim vddd 0 0 0 0 vddd 0 0 0 0 channel_core
+xdut vdda vddd 0 in hit ibias ith itrim vddd 0 0 0 0 channel_coded code=16
 chit hit 0 10f
 ibias vbench ibias 10u
 ith vbench ith {ith_ua*1u}

@@ -17,17 +17,17 @@ xseq vddd 0 clk rst_n en bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d read
 cready ready 0 10f
 
 * woken with charges, woken quiet, and awake from its operating point, at 100 nA
-xwake vdda vddd 0 in_wake hit_wake ib_wake it_wake ir_wake vddd 0 0 0 0 bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_core
-xquiet vdda vddd 0 in_quiet hit_quiet ib_quiet it_quiet ir_quiet vddd 0 0 0 0 bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_core
-xref vdda vddd 0 in_ref hit_ref ib_ref it_ref ir_ref vddd 0 0 0 0 vddd 0 0 0 0 channel_core
+xwake vdda vddd 0 in_wake hit_wake ib_wake it_wake ir_wake bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_coded code=16
+xquiet vdda vddd 0 in_quiet hit_quiet ib_quiet it_quiet ir_quiet bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_coded code=16
+xref vdda vddd 0 in_ref hit_ref ib_ref it_ref ir_ref vddd 0 0 0 0 channel_coded code=16
 xdet_wake in_wake 0 detector leak=100n
 xdet_quiet in_quiet 0 detector leak=100n
 xdet_ref in_ref 0 detector leak=100n
 
 * the same without leakage
-xwake_dark vdda vddd 0 in_wake_dark hit_wake_dark ib_wake_dark it_wake_dark ir_wake_dark vddd 0 0 0 0 bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_core
-xquiet_dark vdda vddd 0 in_quiet_dark hit_quiet_dark ib_quiet_dark it_quiet_dark ir_quiet_dark vddd 0 0 0 0 bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_core
-xref_dark vdda vddd 0 in_ref_dark hit_ref_dark ib_ref_dark it_ref_dark ir_ref_dark vddd 0 0 0 0 vddd 0 0 0 0 channel_core
+xwake_dark vdda vddd 0 in_wake_dark hit_wake_dark ib_wake_dark it_wake_dark ir_wake_dark bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_coded code=16
+xquiet_dark vdda vddd 0 in_quiet_dark hit_quiet_dark ib_quiet_dark it_quiet_dark ir_quiet_dark bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_coded code=16
+xref_dark vdda vddd 0 in_ref_dark hit_ref_dark ib_ref_dark it_ref_dark ir_ref_dark vddd 0 0 0 0 channel_coded code=16
 xdet_wake_dark in_wake_dark 0 detector leak=0
 xdet_quiet_dark in_quiet_dark 0 detector leak=0
 xdet_ref_dark in_ref_dark 0 detector leak=0

@@ -1,9 +1,9 @@
-export DESIGN_NAME = wake_seq
+export DESIGN_NAME = channel_logic
 export PLATFORM = sky130hd
 
 FLOW_DIR := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
 
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/wake_seq.sv
+export VERILOG_FILES = $(foreach file,wake_seq trim_decoder channel_logic,$(FLOW_DIR)/../rtl/$(file).sv)
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -56,8 +56,9 @@ foreach pin $pins {
       lappend supplies $pin
     }
     default {
-      lappend nodes $pin
-      lappend signals $pin
+      regsub {^\\?([a-z_]+)\[([0-9]+)\]$} $pin {\1\2} node
+      lappend nodes $node
+      lappend signals $node
     }
   }
 }

@@ -6,8 +6,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 run=${1:?run folder}
 mkdir -p "$run"
 run=$(cd "$run" && pwd)
-results=$run/results/sky130hd/wake_seq/base
-logs=$run/logs/sky130hd/wake_seq/base
+results=$run/results/sky130hd/channel_logic/base
+logs=$run/logs/sky130hd/channel_logic/base
 
 # stock flow, two threads, every file under the run folder
 rm -rf "$run/results" "$run/logs" "$run/reports" "$run/objects"

@@ -2,20 +2,22 @@
 
 // one vector each way, because Verilator reorders scalar ports
 module wake_seq_cosim (
-    input  logic [2:0] inputs,
-    output logic [5:0] outputs
+    input  logic [7:0]  inputs,
+    output logic [36:0] outputs
 );
 
-  wake_seq sequencer (
-      .clk     (inputs[2]),
-      .rst_n   (inputs[1]),
-      .en      (inputs[0]),
-      .bias_en (outputs[5]),
-      .boost   (outputs[4]),
-      .hold_pre(outputs[3]),
-      .hold_shp(outputs[2]),
-      .hold_cpl(outputs[1]),
-      .ready   (outputs[0])
+  channel_logic logic_top (
+      .clk     (inputs[7]),
+      .rst_n   (inputs[6]),
+      .en      (inputs[5]),
+      .trim    (inputs[4:0]),
+      .bias_en (outputs[36]),
+      .boost   (outputs[35]),
+      .hold_pre(outputs[34]),
+      .hold_shp(outputs[33]),
+      .hold_cpl(outputs[32]),
+      .ready   (outputs[31]),
+      .unit_on (outputs[30:0])
   );
 
 endmodule

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-FLOW_NETLIST = "build/flow/results/sky130hd/wake_seq/base/6_final.v"
+FLOW_NETLIST = "build/flow/results/sky130hd/channel_logic/base/6_final.v"
 
 
 class BenchError(Exception):

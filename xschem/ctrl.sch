@@ -12,11 +12,6 @@ C {devices/ipin.sym} 1230 -30 0 0 {name=p5 lab=boost_d}
 C {devices/ipin.sym} 2480 -30 0 0 {name=p6 lab=hold_pre_d}
 C {devices/ipin.sym} 3730 -30 0 0 {name=p7 lab=hold_shp_d}
 C {devices/ipin.sym} 4980 -30 0 0 {name=p8 lab=hold_cpl_d}
-C {devices/ipin.sym} -20 870 0 0 {name=p9 lab=trim0}
-C {devices/ipin.sym} 1230 870 0 0 {name=p10 lab=trim1}
-C {devices/ipin.sym} 2480 870 0 0 {name=p11 lab=trim2}
-C {devices/ipin.sym} 3730 870 0 0 {name=p12 lab=trim3}
-C {devices/ipin.sym} 4980 870 0 0 {name=p13 lab=trim4}
 C {devices/opin.sym} 1050 -30 0 0 {name=p14 lab=bias_en}
 C {devices/opin.sym} 2300 -30 0 0 {name=p15 lab=boost}
 C {devices/opin.sym} 3550 -30 0 0 {name=p16 lab=hold_pre}
@@ -24,11 +19,6 @@ C {devices/opin.sym} 4800 -30 0 0 {name=p17 lab=hold_shp}
 C {devices/opin.sym} 6050 -30 0 0 {name=p18 lab=hold_cpl}
 C {devices/opin.sym} 6950 -20 0 0 {name=p24 lab=start}
 C {devices/opin.sym} 6950 880 0 0 {name=p25 lab=compare}
-C {devices/opin.sym} 1050 870 0 0 {name=p19 lab=t0}
-C {devices/opin.sym} 2300 870 0 0 {name=p20 lab=t1}
-C {devices/opin.sym} 3550 870 0 0 {name=p21 lab=t2}
-C {devices/opin.sym} 4800 870 0 0 {name=p22 lab=t3}
-C {devices/opin.sym} 6050 870 0 0 {name=p23 lab=t4}
 C {sky130_fd_pr/pfet3_01v8.sym} 100 -150 0 0 {name=M1 L=0.3 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vddd model=pfet_01v8 spiceprefix=X}
 T {input complement on vddd} 40 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 100 80 0 0 {name=M2 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
@@ -85,56 +75,6 @@ C {sky130_fd_pr/pfet3_01v8.sym} 5900 -150 0 0 {name=M47 L=0.3 W=3 nf=1 mult=1 ad
 C {sky130_fd_pr/nfet3_01v8.sym} 5900 80 0 0 {name=M48 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 5440 20 0 0 {name=Cw9 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/capa.sym} 5690 20 0 0 {name=Cw10 m=1 value=2f footprint=1206 device="wire load"}
-C {sky130_fd_pr/pfet3_01v8.sym} 100 750 0 0 {name=M51 L=0.3 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vddd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 100 980 0 0 {name=M52 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 350 1050 0 0 {name=M53 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 1050 0 0 {name=M54 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 350 750 0 0 {name=M55 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 600 750 0 0 {name=M56 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 900 750 0 0 {name=M57 L=0.3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 900 980 0 0 {name=M58 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 440 920 0 0 {name=Cw11 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/capa.sym} 690 920 0 0 {name=Cw12 m=1 value=2f footprint=1206 device="wire load"}
-C {sky130_fd_pr/pfet3_01v8.sym} 1350 750 0 0 {name=M61 L=0.3 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vddd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1350 980 0 0 {name=M62 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1600 1050 0 0 {name=M63 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1850 1050 0 0 {name=M64 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1600 750 0 0 {name=M65 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1850 750 0 0 {name=M66 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 2150 750 0 0 {name=M67 L=0.3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2150 980 0 0 {name=M68 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 1690 920 0 0 {name=Cw13 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/capa.sym} 1940 920 0 0 {name=Cw14 m=1 value=2f footprint=1206 device="wire load"}
-C {sky130_fd_pr/pfet3_01v8.sym} 2600 750 0 0 {name=M71 L=0.3 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vddd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2600 980 0 0 {name=M72 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2850 1050 0 0 {name=M73 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 3100 1050 0 0 {name=M74 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 2850 750 0 0 {name=M75 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 3100 750 0 0 {name=M76 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 3400 750 0 0 {name=M77 L=0.3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 3400 980 0 0 {name=M78 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 2940 920 0 0 {name=Cw15 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/capa.sym} 3190 920 0 0 {name=Cw16 m=1 value=2f footprint=1206 device="wire load"}
-C {sky130_fd_pr/pfet3_01v8.sym} 3850 750 0 0 {name=M81 L=0.3 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vddd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 3850 980 0 0 {name=M82 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 4100 1050 0 0 {name=M83 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 4350 1050 0 0 {name=M84 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 4100 750 0 0 {name=M85 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 4350 750 0 0 {name=M86 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 4650 750 0 0 {name=M87 L=0.3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 4650 980 0 0 {name=M88 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 4190 920 0 0 {name=Cw17 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/capa.sym} 4440 920 0 0 {name=Cw18 m=1 value=2f footprint=1206 device="wire load"}
-C {sky130_fd_pr/pfet3_01v8.sym} 5100 750 0 0 {name=M91 L=0.3 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vddd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 5100 980 0 0 {name=M92 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 5350 1050 0 0 {name=M93 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 5600 1050 0 0 {name=M94 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 5350 750 0 0 {name=M95 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 5600 750 0 0 {name=M96 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 5900 750 0 0 {name=M97 L=0.3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 5900 980 0 0 {name=M98 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 5440 920 0 0 {name=Cw19 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/capa.sym} 5690 920 0 0 {name=Cw20 m=1 value=2f footprint=1206 device="wire load"}
 C {sky130_fd_pr/pfet3_01v8.sym} 6450 -230 0 0 {name=M101 L=0.3 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 6450 -80 0 0 {name=M102 L=0.3 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 6450 120 0 0 {name=M103 L=0.3 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
@@ -150,11 +90,6 @@ T {boost shifter} 1230 -330 0 0 0.3 0.3 {layer=4}
 T {hold_pre shifter} 2450 -330 0 0 0.3 0.3 {layer=4}
 T {hold_shp shifter} 3700 -330 0 0 0.3 0.3 {layer=4}
 T {hold_cpl shifter} 4950 -330 0 0 0.3 0.3 {layer=4}
-T {t0 shifter} 0 570 0 0 0.3 0.3 {layer=4}
-T {t1 shifter} 1250 570 0 0 0.3 0.3 {layer=4}
-T {t2 shifter} 2500 570 0 0 0.3 0.3 {layer=4}
-T {t3 shifter} 3750 570 0 0 0.3 0.3 {layer=4}
-T {t4 shifter} 5000 570 0 0 0.3 0.3 {layer=4}
 T {start: bias start phase, hold_pre without boost} 6480 -330 0 0 0.3 0.3 {layer=4}
 T {glitch-free because boost is released after hold_pre} 6480 -300 0 0 0.2 0.2 {}
 T {compare: the comparator output is released with the coupling, so that it stays low through the wake-up} 6480 570 0 0 0.3 0.3 {layer=4}
@@ -389,201 +324,6 @@ N 6850 90 6850 -20 {}
 N 6850 130 6850 90 {}
 N 6470 -160 6470 -200 {}
 N 6470 -110 6470 -160 {}
-N 920 780 920 870 {}
-N 920 870 1050 870 {}
-N 920 950 920 870 {}
-N 120 880 120 780 {}
-N 120 950 120 880 {}
-N 510 880 120 880 {}
-N 510 1050 510 880 {}
-N 580 1050 510 1050 {}
-N 370 780 370 870 {}
-N 370 870 370 1020 {}
-N 440 870 370 870 {}
-N 440 890 440 870 {}
-N 470 750 470 780 {}
-N 470 780 370 780 {}
-N 570 700 570 750 {}
-N 570 750 470 750 {}
-N 580 750 570 750 {}
-N 720 700 570 700 {}
-N 720 750 720 700 {}
-N 870 750 720 750 {}
-N 870 980 870 750 {}
-N 880 750 870 750 {}
-N 880 980 870 980 {}
-N 320 750 320 790 {}
-N 320 790 620 790 {}
-N 330 750 320 750 {}
-N 620 780 620 790 {}
-N 620 790 620 880 {}
-N 620 880 620 1020 {}
-N 690 880 620 880 {}
-N 690 890 690 880 {}
-N 2170 780 2170 870 {}
-N 2170 870 2300 870 {}
-N 2170 950 2170 870 {}
-N 1370 880 1370 780 {}
-N 1370 950 1370 880 {}
-N 1760 880 1370 880 {}
-N 1760 1050 1760 880 {}
-N 1830 1050 1760 1050 {}
-N 1620 780 1620 870 {}
-N 1620 870 1620 1020 {}
-N 1690 870 1620 870 {}
-N 1690 890 1690 870 {}
-N 1720 750 1720 780 {}
-N 1720 780 1620 780 {}
-N 1820 700 1820 750 {}
-N 1820 750 1720 750 {}
-N 1830 750 1820 750 {}
-N 1970 700 1820 700 {}
-N 1970 750 1970 700 {}
-N 2120 750 1970 750 {}
-N 2120 980 2120 750 {}
-N 2130 750 2120 750 {}
-N 2130 980 2120 980 {}
-N 1570 750 1570 790 {}
-N 1570 790 1870 790 {}
-N 1580 750 1570 750 {}
-N 1870 780 1870 790 {}
-N 1870 790 1870 880 {}
-N 1870 880 1870 1020 {}
-N 1940 880 1870 880 {}
-N 1940 890 1940 880 {}
-N 3420 780 3420 870 {}
-N 3420 870 3550 870 {}
-N 3420 950 3420 870 {}
-N 2620 880 2620 780 {}
-N 2620 950 2620 880 {}
-N 3010 880 2620 880 {}
-N 3010 1050 3010 880 {}
-N 3080 1050 3010 1050 {}
-N 2870 780 2870 870 {}
-N 2870 870 2870 1020 {}
-N 2940 870 2870 870 {}
-N 2940 890 2940 870 {}
-N 2970 750 2970 780 {}
-N 2970 780 2870 780 {}
-N 3070 700 3070 750 {}
-N 3070 750 2970 750 {}
-N 3080 750 3070 750 {}
-N 3220 700 3070 700 {}
-N 3220 750 3220 700 {}
-N 3370 750 3220 750 {}
-N 3370 980 3370 750 {}
-N 3380 750 3370 750 {}
-N 3380 980 3370 980 {}
-N 2820 750 2820 790 {}
-N 2820 790 3120 790 {}
-N 2830 750 2820 750 {}
-N 3120 780 3120 790 {}
-N 3120 790 3120 880 {}
-N 3120 880 3120 1020 {}
-N 3190 880 3120 880 {}
-N 3190 890 3190 880 {}
-N 4670 780 4670 870 {}
-N 4670 870 4800 870 {}
-N 4670 950 4670 870 {}
-N 3870 880 3870 780 {}
-N 3870 950 3870 880 {}
-N 4260 880 3870 880 {}
-N 4260 1050 4260 880 {}
-N 4330 1050 4260 1050 {}
-N 4120 780 4120 870 {}
-N 4120 870 4120 1020 {}
-N 4190 870 4120 870 {}
-N 4190 890 4190 870 {}
-N 4220 750 4220 780 {}
-N 4220 780 4120 780 {}
-N 4320 700 4320 750 {}
-N 4320 750 4220 750 {}
-N 4330 750 4320 750 {}
-N 4470 700 4320 700 {}
-N 4470 750 4470 700 {}
-N 4620 750 4470 750 {}
-N 4620 980 4620 750 {}
-N 4630 750 4620 750 {}
-N 4630 980 4620 980 {}
-N 4070 750 4070 790 {}
-N 4070 790 4370 790 {}
-N 4080 750 4070 750 {}
-N 4370 780 4370 790 {}
-N 4370 790 4370 880 {}
-N 4370 880 4370 1020 {}
-N 4440 880 4370 880 {}
-N 4440 890 4440 880 {}
-N 5920 780 5920 870 {}
-N 5920 870 6050 870 {}
-N 5920 950 5920 870 {}
-N 5120 880 5120 780 {}
-N 5120 950 5120 880 {}
-N 5510 880 5120 880 {}
-N 5510 1050 5510 880 {}
-N 5580 1050 5510 1050 {}
-N 5370 780 5370 870 {}
-N 5370 870 5370 1020 {}
-N 5440 870 5370 870 {}
-N 5440 890 5440 870 {}
-N 5470 750 5470 780 {}
-N 5470 780 5370 780 {}
-N 5570 700 5570 750 {}
-N 5570 750 5470 750 {}
-N 5580 750 5570 750 {}
-N 5720 700 5570 700 {}
-N 5720 750 5720 700 {}
-N 5870 750 5720 750 {}
-N 5870 980 5870 750 {}
-N 5880 750 5870 750 {}
-N 5880 980 5870 980 {}
-N 5320 750 5320 790 {}
-N 5320 790 5620 790 {}
-N 5330 750 5320 750 {}
-N 5620 780 5620 790 {}
-N 5620 790 5620 880 {}
-N 5620 880 5620 1020 {}
-N 5690 880 5620 880 {}
-N 5690 890 5690 880 {}
-N -10 750 -10 870 {}
-N -10 870 -20 870 {}
-N -10 980 -10 870 {}
-N 70 980 -10 980 {}
-N 70 1050 70 980 {}
-N 80 750 -10 750 {}
-N 80 980 70 980 {}
-N 330 1050 70 1050 {}
-N 1240 750 1240 870 {}
-N 1240 870 1230 870 {}
-N 1240 980 1240 870 {}
-N 1320 980 1240 980 {}
-N 1320 1050 1320 980 {}
-N 1330 750 1240 750 {}
-N 1330 980 1320 980 {}
-N 1580 1050 1320 1050 {}
-N 2490 750 2490 870 {}
-N 2490 870 2480 870 {}
-N 2490 980 2490 870 {}
-N 2570 980 2490 980 {}
-N 2570 1050 2570 980 {}
-N 2580 750 2490 750 {}
-N 2580 980 2570 980 {}
-N 2830 1050 2570 1050 {}
-N 3740 750 3740 870 {}
-N 3740 870 3730 870 {}
-N 3740 980 3740 870 {}
-N 3820 980 3740 980 {}
-N 3820 1050 3820 980 {}
-N 3830 750 3740 750 {}
-N 3830 980 3820 980 {}
-N 4080 1050 3820 1050 {}
-N 4990 750 4990 870 {}
-N 4990 870 4980 870 {}
-N 4990 980 4990 870 {}
-N 5070 980 4990 980 {}
-N 5070 1050 5070 980 {}
-N 5080 750 4990 750 {}
-N 5080 980 5070 980 {}
-N 5330 1050 5070 1050 {}
 N -300 -440 -300 460 {}
 N -300 -440 -290 -440 {}
 N -300 460 370 460 {}
@@ -591,63 +331,48 @@ N -290 -440 370 -440 {}
 N 370 -440 620 -440 {}
 N 370 -180 370 -440 {}
 N 370 460 620 460 {}
-N 370 720 370 460 {}
 N 620 -440 920 -440 {}
 N 620 -180 620 -440 {}
 N 620 460 920 460 {}
-N 620 720 620 460 {}
 N 920 -440 1620 -440 {}
 N 920 -180 920 -440 {}
 N 920 460 1620 460 {}
-N 920 720 920 460 {}
 N 1620 -440 1870 -440 {}
 N 1620 -180 1620 -440 {}
 N 1620 460 1870 460 {}
-N 1620 720 1620 460 {}
 N 1870 -440 2170 -440 {}
 N 1870 -180 1870 -440 {}
 N 1870 460 2170 460 {}
-N 1870 720 1870 460 {}
 N 2170 -440 2870 -440 {}
 N 2170 -180 2170 -440 {}
 N 2170 460 2870 460 {}
-N 2170 720 2170 460 {}
 N 2870 -440 3120 -440 {}
 N 2870 -180 2870 -440 {}
 N 2870 460 3120 460 {}
-N 2870 720 2870 460 {}
 N 3120 -440 3420 -440 {}
 N 3120 -180 3120 -440 {}
 N 3120 460 3420 460 {}
-N 3120 720 3120 460 {}
 N 3420 -440 4120 -440 {}
 N 3420 -180 3420 -440 {}
 N 3420 460 4120 460 {}
-N 3420 720 3420 460 {}
 N 4120 -440 4370 -440 {}
 N 4120 -180 4120 -440 {}
 N 4120 460 4370 460 {}
-N 4120 720 4120 460 {}
 N 4370 -440 4670 -440 {}
 N 4370 -180 4370 -440 {}
 N 4370 460 4670 460 {}
-N 4370 720 4370 460 {}
 N 4670 -440 5370 -440 {}
 N 4670 -180 4670 -440 {}
 N 4670 460 5370 460 {}
-N 4670 720 4670 460 {}
 N 5370 -440 5620 -440 {}
 N 5370 -180 5370 -440 {}
 N 5370 460 5620 460 {}
-N 5370 720 5370 460 {}
 N 5620 -440 5920 -440 {}
 N 5620 -180 5620 -440 {}
 N 5620 460 5920 460 {}
-N 5620 720 5620 460 {}
 N 5920 -440 6470 -440 {}
 N 5920 -180 5920 -440 {}
 N 5920 460 6470 460 {}
-N 5920 720 5920 460 {}
 N 6470 -440 7100 -440 {}
 N 6470 -260 6470 -440 {}
 N 6470 460 7100 460 {}
@@ -659,146 +384,101 @@ N -250 -390 120 -390 {}
 N 120 -390 1370 -390 {}
 N 120 -180 120 -390 {}
 N 120 510 1370 510 {}
-N 120 720 120 510 {}
 N 1370 -390 2620 -390 {}
 N 1370 -180 1370 -390 {}
 N 1370 510 2620 510 {}
-N 1370 720 1370 510 {}
 N 2620 -390 3870 -390 {}
 N 2620 -180 2620 -390 {}
 N 2620 510 3870 510 {}
-N 2620 720 2620 510 {}
 N 3870 -390 5120 -390 {}
 N 3870 -180 3870 -390 {}
 N 3870 510 5120 510 {}
-N 3870 720 3870 510 {}
 N 5120 -390 7100 -390 {}
 N 5120 -180 5120 -390 {}
 N 5120 510 7100 510 {}
-N 5120 720 5120 510 {}
 N -220 300 -220 1200 {}
 N -220 300 120 300 {}
 N -220 1200 -210 1200 {}
 N -210 1200 120 1200 {}
 N 120 110 120 300 {}
 N 120 300 370 300 {}
-N 120 1010 120 1200 {}
 N 120 1200 370 1200 {}
 N 370 180 370 300 {}
 N 370 300 620 300 {}
-N 370 1080 370 1200 {}
 N 370 1200 620 1200 {}
 N 440 50 440 180 {}
 N 440 180 370 180 {}
-N 440 950 440 1080 {}
-N 440 1080 370 1080 {}
 N 620 180 620 300 {}
 N 620 300 920 300 {}
-N 620 1080 620 1200 {}
 N 620 1200 920 1200 {}
 N 690 50 690 180 {}
 N 690 180 620 180 {}
-N 690 950 690 1080 {}
-N 690 1080 620 1080 {}
 N 920 110 920 300 {}
 N 920 300 1370 300 {}
-N 920 1010 920 1200 {}
 N 920 1200 1370 1200 {}
 N 1370 110 1370 300 {}
 N 1370 300 1620 300 {}
-N 1370 1010 1370 1200 {}
 N 1370 1200 1620 1200 {}
 N 1620 180 1620 300 {}
 N 1620 300 1870 300 {}
-N 1620 1080 1620 1200 {}
 N 1620 1200 1870 1200 {}
 N 1690 50 1690 180 {}
 N 1690 180 1620 180 {}
-N 1690 950 1690 1080 {}
-N 1690 1080 1620 1080 {}
 N 1870 180 1870 300 {}
 N 1870 300 2170 300 {}
-N 1870 1080 1870 1200 {}
 N 1870 1200 2170 1200 {}
 N 1940 50 1940 180 {}
 N 1940 180 1870 180 {}
-N 1940 950 1940 1080 {}
-N 1940 1080 1870 1080 {}
 N 2170 110 2170 300 {}
 N 2170 300 2620 300 {}
-N 2170 1010 2170 1200 {}
 N 2170 1200 2620 1200 {}
 N 2620 110 2620 300 {}
 N 2620 300 2870 300 {}
-N 2620 1010 2620 1200 {}
 N 2620 1200 2870 1200 {}
 N 2870 180 2870 300 {}
 N 2870 300 3120 300 {}
-N 2870 1080 2870 1200 {}
 N 2870 1200 3120 1200 {}
 N 2940 50 2940 180 {}
 N 2940 180 2870 180 {}
-N 2940 950 2940 1080 {}
-N 2940 1080 2870 1080 {}
 N 3120 180 3120 300 {}
 N 3120 300 3420 300 {}
-N 3120 1080 3120 1200 {}
 N 3120 1200 3420 1200 {}
 N 3190 50 3190 180 {}
 N 3190 180 3120 180 {}
-N 3190 950 3190 1080 {}
-N 3190 1080 3120 1080 {}
 N 3420 110 3420 300 {}
 N 3420 300 3870 300 {}
-N 3420 1010 3420 1200 {}
 N 3420 1200 3870 1200 {}
 N 3870 110 3870 300 {}
 N 3870 300 4120 300 {}
-N 3870 1010 3870 1200 {}
 N 3870 1200 4120 1200 {}
 N 4120 180 4120 300 {}
 N 4120 300 4370 300 {}
-N 4120 1080 4120 1200 {}
 N 4120 1200 4370 1200 {}
 N 4190 50 4190 180 {}
 N 4190 180 4120 180 {}
-N 4190 950 4190 1080 {}
-N 4190 1080 4120 1080 {}
 N 4370 180 4370 300 {}
 N 4370 300 4670 300 {}
-N 4370 1080 4370 1200 {}
 N 4370 1200 4670 1200 {}
 N 4440 50 4440 180 {}
 N 4440 180 4370 180 {}
-N 4440 950 4440 1080 {}
-N 4440 1080 4370 1080 {}
 N 4670 110 4670 300 {}
 N 4670 300 5120 300 {}
-N 4670 1010 4670 1200 {}
 N 4670 1200 5120 1200 {}
 N 5120 110 5120 300 {}
 N 5120 300 5370 300 {}
-N 5120 1010 5120 1200 {}
 N 5120 1200 5370 1200 {}
 N 5370 180 5370 300 {}
 N 5370 300 5620 300 {}
-N 5370 1080 5370 1200 {}
 N 5370 1200 5620 1200 {}
 N 5440 50 5440 180 {}
 N 5440 180 5370 180 {}
-N 5440 950 5440 1080 {}
-N 5440 1080 5370 1080 {}
 N 5620 180 5620 300 {}
 N 5620 300 5920 300 {}
-N 5620 1080 5620 1200 {}
 N 5620 1200 5920 1200 {}
 N 5690 50 5690 180 {}
 N 5690 180 5620 180 {}
-N 5690 950 5690 1080 {}
-N 5690 1080 5620 1080 {}
 N 5920 110 5920 300 {}
 N 5920 300 6470 300 {}
-N 5920 1010 5920 1200 {}
 N 5920 1200 6470 1200 {}
 N 6470 150 6470 300 {}
 N 6470 300 6720 300 {}
@@ -812,3 +492,39 @@ N 6850 190 6850 300 {}
 N 6850 300 7100 300 {}
 N 6850 1090 6850 1200 {}
 N 6850 1200 7100 1200 {}
+C {devices/ipin.sym} -20 700 0 0 {name=p31 lab=unit_d[0:30]}
+C {devices/opin.sym} 1050 700 0 0 {name=p32 lab=unit[0:30]}
+C {devices/opin.sym} 1050 740 0 0 {name=p33 lab=unit_b[0:30]}
+T {unit select shifters} 0 570 0 0 0.3 0.3 {layer=4}
+T {one per unit; both nodes of the cross pair go to the unit's switch pair, so no output stage} 0 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 100 750 0 0 {name=MU1[0:30] L=0.3 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vddd model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 720 0 1 {name=l901 sig_type=std_logic lab=vddd}
+C {devices/lab_pin.sym} 80 750 0 0 {name=l902 sig_type=std_logic lab=unit_d[0:30]}
+C {devices/lab_pin.sym} 120 780 0 1 {name=l903 sig_type=std_logic lab=unit_x[0:30]}
+C {sky130_fd_pr/nfet3_01v8.sym} 100 980 0 0 {name=MU2[0:30] L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 950 0 1 {name=l904 sig_type=std_logic lab=unit_x[0:30]}
+C {devices/lab_pin.sym} 80 980 0 0 {name=l905 sig_type=std_logic lab=unit_d[0:30]}
+C {devices/lab_pin.sym} 120 1010 0 1 {name=l906 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 350 1050 0 0 {name=MU3[0:30] L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 370 1020 0 1 {name=l907 sig_type=std_logic lab=unit_b[0:30]}
+C {devices/lab_pin.sym} 330 1050 0 0 {name=l908 sig_type=std_logic lab=unit_d[0:30]}
+C {devices/lab_pin.sym} 370 1080 0 1 {name=l909 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 1050 0 0 {name=MU4[0:30] L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1020 0 1 {name=l910 sig_type=std_logic lab=unit[0:30]}
+C {devices/lab_pin.sym} 580 1050 0 0 {name=l911 sig_type=std_logic lab=unit_x[0:30]}
+C {devices/lab_pin.sym} 620 1080 0 1 {name=l912 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 350 750 0 0 {name=MU5[0:30] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 370 720 0 1 {name=l913 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 330 750 0 0 {name=l914 sig_type=std_logic lab=unit[0:30]}
+C {devices/lab_pin.sym} 370 780 0 1 {name=l915 sig_type=std_logic lab=unit_b[0:30]}
+C {sky130_fd_pr/pfet3_01v8.sym} 600 750 0 0 {name=MU6[0:30] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vdda model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 720 0 1 {name=l916 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 580 750 0 0 {name=l917 sig_type=std_logic lab=unit_b[0:30]}
+C {devices/lab_pin.sym} 620 780 0 1 {name=l918 sig_type=std_logic lab=unit[0:30]}
+C {devices/capa.sym} 440 920 0 0 {name=CwU1[0:30] m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 440 890 0 1 {name=l919 sig_type=std_logic lab=unit_b[0:30]}
+C {devices/lab_pin.sym} 440 950 0 1 {name=l920 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 690 920 0 0 {name=CwU2[0:30] m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 690 890 0 1 {name=l921 sig_type=std_logic lab=unit[0:30]}
+C {devices/lab_pin.sym} 690 950 0 1 {name=l922 sig_type=std_logic lab=vss}
+T {the lines run to the trim array} 760 900 0 0 0.2 0.2 {}

@@ -11,13 +11,9 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vbench vbench 0 {vdd}
 
-* run state; the trim bits are sources so that the code can be altered between operating points
-xdut vdda vddd 0 in hit ibias ith itrim t4 t3 t2 t1 t0 vddd 0 0 0 0 channel_core
-vt4 t4 0 0
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
+* run state; the code is a parameter so that alterparam can change it between operating points
+.param awake_code=0
+xdut vdda vddd 0 in hit ibias ith itrim vddd 0 0 0 0 channel_coded code={awake_code}
 chit hit 0 10f
 ibias vbench ibias 10u
 ith vbench ith {ith_ua*1u}
@@ -36,20 +32,13 @@ save v(vddd) v(mon) v(hit) v(xdut.xloops.out) v(xdut.xloops.xshaper.s1) v(xdut.x
 op
 let baseline_code0 = v(xdut.xloops.dp) - v(xdut.xloops.dn)
 print baseline_code0
-let high = v(vddd)
-set high = $&high
-alter vt4 dc=$high
-alter vt3 dc=$high
-alter vt2 dc=$high
-alter vt1 dc=$high
-alter vt0 dc=$high
+alterparam awake_code=31
+reset
 op
 let baseline_code31 = v(xdut.xloops.dp) - v(xdut.xloops.dn)
 print baseline_code31
-alter vt3 dc=0
-alter vt2 dc=0
-alter vt1 dc=0
-alter vt0 dc=0
+alterparam awake_code=16
+reset
 op
 let baseline_code16 = v(xdut.xloops.dp) - v(xdut.xloops.dn)
 let level_dp = v(xdut.xloops.dp)

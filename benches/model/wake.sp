@@ -15,8 +15,8 @@ xen en 0 logic_source high={vddd} delay=100n period=1 width=1
 xseq vddd 0 clk rst_n en bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d ready sequencer
 cready ready 0 10f
 
-xwoken vdda vddd 0 in_woken hit_woken ib_woken it_woken ir_woken vddd 0 0 0 0 bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_core
-xawake vdda vddd 0 in_awake hit_awake ib_awake it_awake ir_awake vddd 0 0 0 0 vddd 0 0 0 0 channel_core
+xwoken vdda vddd 0 in_woken hit_woken ib_woken it_woken ir_woken bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_coded code=16
+xawake vdda vddd 0 in_awake hit_awake ib_awake it_awake ir_awake vddd 0 0 0 0 channel_coded code=16
 xdet_woken in_woken 0 detector leak=100n
 xdet_awake in_awake 0 detector leak=100n
 

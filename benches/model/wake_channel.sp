@@ -15,9 +15,9 @@ xen en 0 logic_source high={vddd} delay=100n period=1 width=1
 xseq vddd 0 clk rst_n en bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d ready sequencer
 cready ready 0 10f
 
-xwake vdda vddd 0 in_wake hit_wake ib_wake it_wake ir_wake vddd 0 0 0 0 bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_core
-xquiet vdda vddd 0 in_quiet hit_quiet ib_quiet it_quiet ir_quiet vddd 0 0 0 0 bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_core
-xref vdda vddd 0 in_ref hit_ref ib_ref it_ref ir_ref vddd 0 0 0 0 vddd 0 0 0 0 channel_core
+xwake vdda vddd 0 in_wake hit_wake ib_wake it_wake ir_wake bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_coded code=16
+xquiet vdda vddd 0 in_quiet hit_quiet ib_quiet it_quiet ir_quiet bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d channel_coded code=16
+xref vdda vddd 0 in_ref hit_ref ib_ref it_ref ir_ref vddd 0 0 0 0 channel_coded code=16
 xdet_wake in_wake 0 detector leak=100n
 xdet_quiet in_quiet 0 detector leak=100n
 xdet_ref in_ref 0 detector leak=100n
