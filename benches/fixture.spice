@@ -37,7 +37,8 @@ xclk clk vss logic_source high={vddd} delay=0 period=25n width=11.5n
 xrst rst_n vss logic_source high={vddd} delay=0 period=1 width=1
 xen en vss logic_source high={vddd} delay=100n period=1 width=1
 xseq vddd vss clk rst_n en vddd vss vss vss vss bias_en boost hold_pre hold_shp hold_cpl ready
-+ unused0 unused1 unused2 unused3 unused4 unused5 unused6 unused7 unused8 unused9 unused10 unused11 unused12 unused13 unused14 unused15 unused16 unused17 unused18 unused19 unused20 unused21 unused22 unused23 unused24 unused25 unused26 unused27 unused28 unused29 unused30 sequencer
++ unused0 unused1 unused2 unused3 unused4 unused5 unused6 unused7 unused8 unused9 unused10 unused11 unused12 unused13 unused14 unused15
++ unused16 unused17 unused18 unused19 unused20 unused21 unused22 unused23 unused24 unused25 unused26 unused27 unused28 unused29 unused30 sequencer
 .ends wake_sequence
 
 * static trim code through the decoder's own map: unit k is selected when code > trim_rank_k

@@ -13,7 +13,9 @@ vbench vbench 0 {vdd}
 xclk clk 0 logic_source high={vddd} delay=0 period=25n width=11.5n
 xrst rst_n 0 logic_source high={vddd} delay=0 period=1 width=1
 xen en 0 logic_source high={vddd} delay=100n period=1 width=1
-xseq vddd 0 clk rst_n en bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d ready sequencer
+xseq vddd 0 clk rst_n en vddd 0 0 0 0 bias_en_d boost_d hold_pre_d hold_shp_d hold_cpl_d ready
++ unused0 unused1 unused2 unused3 unused4 unused5 unused6 unused7 unused8 unused9 unused10 unused11 unused12 unused13 unused14 unused15
++ unused16 unused17 unused18 unused19 unused20 unused21 unused22 unused23 unused24 unused25 unused26 unused27 unused28 unused29 unused30 sequencer
 cready ready 0 10f
 
 * woken with charges, woken quiet, and awake from its operating point, at 100 nA

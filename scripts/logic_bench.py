@@ -1,4 +1,4 @@
-"""Icarus runs of the sequencer: the self-checking bench around the channel model and the reset test."""
+"""Icarus runs of the channel logic: the self-checking bench around the channel model, the decoder test and the reset test."""
 
 import argparse
 import os
@@ -74,21 +74,23 @@ def main(argv=None):
             return 1
 
     # the RTL first, for the phase lengths that the bench and its reference import
-    rtl = ROOT / "rtl/wake_seq.sv"
-    bench = [rtl, ROOT / "tests/logic/logic_bench.sv", ROOT / "tests/logic/wake_reference.sv", ROOT / args.model]
+    rtl = [ROOT / "rtl" / f"{name}.sv" for name in ("wake_seq", "trim_decoder", "channel_logic")]
+    bench = [rtl[0], ROOT / "tests/logic/logic_bench.sv", ROOT / "tests/logic/wake_reference.sv", ROOT / args.model]
+    gates = [ROOT / args.netlist]
     try:
         failures = simulate(work, "logic_bench", bench, "failures")
-        unknown_rtl = simulate(work, "reset_test", [ROOT / "tests/logic/reset_test.sv", rtl], "unknown_outputs")
+        decoder_rtl = simulate(work, "decoder_test", [ROOT / "tests/logic/decoder_test.sv", *rtl], "failures")
+        unknown_rtl = simulate(work, "reset_test", [ROOT / "tests/logic/reset_test.sv", *rtl], "unknown_outputs")
         (work / "gates").mkdir(exist_ok=True)
-        unknown_gates = simulate(
-            work / "gates", "reset_test", [ROOT / "tests/logic/reset_test.sv", ROOT / args.netlist], "unknown_outputs"
-        )
+        decoder_gates = simulate(work / "gates", "decoder_test", [ROOT / "tests/logic/decoder_test.sv", *gates], "failures")
+        unknown_gates = simulate(work / "gates", "reset_test", [ROOT / "tests/logic/reset_test.sv", *gates], "unknown_outputs")
     except BenchError as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
 
+    print(f"decoder test: {decoder_rtl} failures in the RTL, {decoder_gates} in {args.netlist}")
     print(f"reset test: {unknown_rtl} unknown outputs in the RTL, {unknown_gates} in {args.netlist}")
-    print(f"failures = {failures}")
+    print(f"failures = {failures + decoder_rtl + decoder_gates}")
     print(f"unknown_outputs = {unknown_rtl + unknown_gates}")
     return 0
 

@@ -6,20 +6,23 @@ module reset_test;
   logic rst_n = 1'b1;
   logic [3:0] clk = 4'b1010;
   logic [3:0] en = 4'b1100;
-  logic [5:0] outputs[4];
+  logic [4:0] trim = 5'd16;
+  logic [36:0] outputs[4];
   int unknown = 0;
 
   for (genvar i = 0; i < 4; i++) begin : held
-    wake_seq sequencer (
+    channel_logic logic_top (
         .clk(clk[i]),
         .rst_n(rst_n),
         .en(en[i]),
-        .bias_en(outputs[i][5]),
-        .boost(outputs[i][4]),
-        .hold_pre(outputs[i][3]),
-        .hold_shp(outputs[i][2]),
-        .hold_cpl(outputs[i][1]),
-        .ready(outputs[i][0])
+        .trim(trim),
+        .bias_en(outputs[i][36]),
+        .boost(outputs[i][35]),
+        .hold_pre(outputs[i][34]),
+        .hold_shp(outputs[i][33]),
+        .hold_cpl(outputs[i][32]),
+        .ready(outputs[i][31]),
+        .unit_on(outputs[i][30:0])
     );
   end
 
@@ -28,12 +31,12 @@ module reset_test;
     #1 rst_n = 1'b0;
     #20;
     for (int i = 0; i < 4; i++) begin
-      for (int bit_index = 0; bit_index < 6; bit_index++) begin
+      for (int bit_index = 0; bit_index < 37; bit_index++) begin
         if (outputs[i][bit_index] === 1'bx || outputs[i][bit_index] === 1'bz) unknown++;
       end
       if (^outputs[i] === 1'bx)
-        $display("clk %b, en %b: outputs %b (bias_en boost hold_pre hold_shp hold_cpl ready)", clk[i], en[i],
-                 outputs[i]);
+        $display("clk %b, en %b: outputs %b (bias_en boost hold_pre hold_shp hold_cpl ready unit_on[30:0])", clk[i],
+                 en[i], outputs[i]);
     end
     $display("unknown_outputs = %0d", unknown);
     if (unknown != 0) $fatal(1);
