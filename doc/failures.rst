@@ -137,3 +137,6 @@ Sequencer run once in an ngspice process
 
 Control variable read before it was set
    The trim search saved the previous charge before any search had run. ngspice printed "equals what?" and went on, and signoff voided the run for the error in its log. Both variables are set before the loop.
+
+Bus pins joined by commas
+   xschem writes the bits of a bus pin in a subcircuit's port list as one word joined by commas, which ngspice does not split. The unit selects of ``ctrl`` and ``trimdac`` were left open, the operating point failed, and the gain bench read -0.02 mV/fC at tt and 85 C with ``in`` at 0.2 V. The Makefile replaces the commas in the port lists of every netlisted leaf.

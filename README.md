@@ -57,6 +57,8 @@ The crossings of process, supply, temperature and passives that the sign-off cor
     make test           # builds everything, runs the unit tests and signoff run whole on every configuration, then prints signoff/pending
     make crossings      # each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
     make trim-mismatch  # largest trim step and span over 30 mismatch samples at tt, outside CI; writes doc/trim_mismatch.txt
+    make trim-unit      # unit current mismatch of the trim DAC's units at tt, outside CI; writes doc/trim_unit.txt
+    make trim-wake      # threshold 3 us after en at codes 0 and 31 at every corner, outside CI; writes doc/trim_wake.txt
     make plots          # the datasheet's curves, outside CI; writes doc/*.png from benches/datasheet.toml
     make model-records  # the model's records (threshold scan, linearity, wake against sleep length, trim search), written into doc/model.rst
     make compare-schematics REF=dir   # the schematics' netlists against a saved set, with Netgen and a line diff
@@ -105,7 +107,7 @@ The crossings of process, supply, temperature and passives that the sign-off cor
 | the hold switch's drain left off `rep_pre` in the layout | `tests/faults/hold_drain_open.patch` | LVS of the preamplifier |
 | `hold_cpl` released in the same cycle as `hold_shp` | `tests/faults/hold_cpl_with_hold_shp.patch` | the logic bench |
 
-Benches that measure a static figure (gain, ENC, threshold, walk, trim, loops, supply rejection) run the channel in its run state, with the sequencer's outputs held at their run levels, from its operating point. The function and wake benches run the sequencer's RTL through d_cosim, and the power and sleep benches its gate-level netlist as transistors, with the clock running at the pin.
+Benches that measure a static figure (gain, ENC, threshold, walk, trim, loops, supply rejection) run the channel in its run state, with the sequencer's outputs held at their run levels, from its operating point. They set the trim code through `channel_coded` (or `channel_loops_coded`) in `benches/fixture.spice`, whose unit selects follow the ranks that `make rtl` reads from an Icarus run of the decoder (`build/rtl/trim_map.spice`), so a static bench never decodes the code itself. The function and wake benches run the sequencer's RTL through d_cosim, and the power and sleep benches its gate-level netlist as transistors, with the clock running at the pin.
 
 ## CI
 
