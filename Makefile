@@ -75,10 +75,12 @@ LEAVES := $(filter-out preamp,$(CELLS))
 
 layout: build/layout/preamp.gds build/layout/leaves.spice
 
-# the other leaves as plain subcircuits, so that the preamplifier's own benches hold no cell without a layout
+# the other leaves as plain subcircuits, so that the preamplifier's own benches hold no cell without a layout;
+# only the port list's continuations are uncommented, because a bus pin's *.ipin comment has its own
 build/layout/leaves.spice: $(LEAVES:%=build/xschem/%.spice)
 	@mkdir -p $(@D)
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
+	awk '/^\*\*\.subckt /{header = 1; sub(/^\*\*/, ""); print; next} header && /^\*\+ /{sub(/^\*/, ""); print; next} \
+	  {header = 0} /^\*\*\.ends/{print ".ends"; next} /^\.end$$/{next} {print}' $^ > $@
 
 build/layout/preamp.gds: layout/preamp.tcl
 	@mkdir -p $(@D)
