@@ -117,6 +117,16 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - serious
      - C2 is a 3 um square (about 20 fF) with R4 at 160k and R2 at 50k, and C1 a 2.9 um square (about 21 fF), so no time constant of the shaper rests on less than about 20 fF. R1 is 25k. The limit on each stage's output-to-gate coupling in the layout is not built yet.
      - ``gain`` at every corner and in the crossings. The coupling limit comes with the drawn shaper.
+   * - DR-23
+     - In sleep the discri's trim cascodes cut the DAC off, so the long unit stacks sit at zero drain voltage while ``itrim`` still biases their gates. At wake-up their channel charge kicks the unit gate line (about 30 pF), which recovers with its capacitance over the reference's gm, 1 to 25 us.
+     - serious
+     - The gate line is driven by an lvt follower whose gate is the reference's drain, loaded by 2 um of the discri tail's mirror (about 5 uA, off in sleep), so the kick is taken at the follower's source and the reference only trims the level. A 500 um res_high_po in series with a 30 um square MIM capacitor at ``itrim`` keeps the loop's phase. The reference is eight unit stacks, so ``itrim`` is 0.44 uA for 55 nA a unit.
+     - ``make trim-wake`` (``doc/trim_wake.txt``, outside CI): the threshold of a woken channel against an awake one 3 us after ``en`` at codes 0 and 31, at tt, ss_cold, ff_hot and ff_cold. The wake row stays at code 16.
+   * - DR-25
+     - In a thermometer DAC each step is one unit, so a linear gradient adds that unit's own position offset to its step whatever the selection order.
+     - serious
+     - The four series devices of unit k take slots k, 61 - k, 62 + k and 123 - k of one row of 124 (``MU[0:123]`` in the schematic), so the centroid of every unit is the centre of the row. The DAC's layout is not drawn yet.
+     - ``trim_step`` at every corner and ``trim_step_mismatch`` at tt, once the trim bench runs on the new DAC; the drawn DAC later.
 
 Review of the first cut
 -----------------------
@@ -267,6 +277,11 @@ The channel with the whole specification built was reviewed as landed, with one 
      - minor
      - Extracted devices are grouped by model and terminal nets, read from the run's netlist, so the input device reads as one line.
      - ``enc`` at every corner, and the grouping tests in ``tests/test_measure.py``.
+   * - R-25
+     - The binary DAC's unit (W 2, L 8 um at 55 nA, weak inversion) has a current sigma of 2.0%, so the middle step compares 16 units with 15 and 29 of 30 mismatch samples missed 0.040 fC.
+     - serious
+     - The DAC is thermometer coded: 31 units of W 1, L 20 um, four in series, each on its own switch pair and its own level shifter in ``ctrl``. ``trim_decoder`` in ``channel_logic`` decodes ``trim[4:0]`` and goes through the flow with the sequencer, and the static benches take the code through the decoder's own map (``channel_coded`` in ``benches/fixture.spice``).
+     - ``make trim-unit`` (``doc/trim_unit.txt``): 0.44 to 0.50% a unit in five samples of 155 units at tt, against 1.77 to 2.14% for the binary unit. The decoder test of the logic bench on the RTL and the routed netlist. ``trim_step_mismatch`` once the trim bench runs on the new DAC.
 
 Cases from a second reading of the plan
 ---------------------------------------

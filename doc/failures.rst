@@ -140,3 +140,9 @@ Control variable read before it was set
 
 Bus pins joined by commas
    xschem writes the bits of a bus pin in a subcircuit's port list as one word joined by commas, which ngspice does not split. The unit selects of ``ctrl`` and ``trimdac`` were left open, the operating point failed, and the gain bench read -0.02 mV/fC at tt and 85 C with ``in`` at 0.2 V. The Makefile replaces the commas in the port lists of every netlisted leaf.
+
+Trim reference off its pin
+   The first thermometer schematic named the reference's drain ``ref`` instead of ``itrim``, so the bench current reached nothing, the unit gate line sat at 0 V and every code gave zero trim current. A deck of the DAC alone at tt showed it (gate line 0.15 uV). The reference, the follower's gate and the loop's zero now sit on ``itrim``.
+
+Gate line loop ringing
+   The follower that drives the 31 pF unit gate line closes a loop through the reference stacks, whose drain integrates on the compensation capacitor. With a bare 1.8 pF there and the follower at 1.5 uA, the unit current still swung by -13 to +11% 1 to 2 us after the drains rose, and some sizes settled to a wrong level within 7 us. A 500 um res_high_po in series with the capacitor gives a zero that holds the loop gain flat near 2 past the follower's pole, and the follower load is 2 um of the discri tail's mirror (about 5 uA). The unit current is then within 3% 1 us after the drain step and within 2% 2 us after it at tt, ss_cold, ff_hot and ff_cold (the DAC alone with its drains stepped from 0 to 0.35 V).
