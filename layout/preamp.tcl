@@ -9,7 +9,7 @@ set sizes {
            cascode       sky130_fd_pr__nfet_01v8_lvt   10    0.5   6
            load          sky130_fd_pr__pfet_01v8       10    1.5   8
            bleed         sky130_fd_pr__pfet_01v8_lvt   10    2     4
-           feedback      sky130_fd_pr__pfet_01v8       1     1.25  30
+           feedback      sky130_fd_pr__pfet_01v8       2     1     30
            sink          sky130_fd_pr__nfet_01v8       1.5   20    30
            feed_filter   sky130_fd_pr__nfet_01v8       0.5   20    4
            boost_switch  sky130_fd_pr__nfet_01v8       1     0.15  1
@@ -127,7 +127,8 @@ set nets(input)        [list $in_columns $in_gates vss]
 set nets(cascode)      [plain cascode cascode_source vcasn out vss]
 set nets(load)         [plain load vdda vbp out vdda]
 set nets(bleed)        [plain bleed vdda vbl cascode_source vdda]
-set nets(feedback)     [unit_row feedback out vfeedb boost_drain feed_gate fb vdda]
+# the feedback row's well sits on out, its source, so that no body effect lifts Mf's threshold
+set nets(feedback)     [unit_row feedback out vfeedb boost_drain feed_gate fb out]
 if {$sink_left_boost < 2 || $sink_right_boost < 1} {error "sink: $sink_rest fingers are too few for the unit row"}
 set sink_array {}
 for {set row 0} {$row < $sink_rows} {incr row} {
