@@ -60,7 +60,7 @@ save v(en) v(boost_d) v(hold_cpl_d) v(mon) v(ready)
 + v(xquiet.xloops.out) v(xquiet.xloops.s2) v(xref.xloops.out) v(xref.xloops.s2)
 + v(xquiet_dark.xloops.out) v(xquiet_dark.xloops.s2) v(xref_dark.xloops.out) v(xref_dark.xloops.s2)
 + v(in_quiet) v(xquiet.xloops.vsink) v(xquiet.xloops.vsinkb) v(xquiet.xloops.vfeed) v(xquiet.xloops.vfeedb)
-+ v(xquiet.xloops.vbp) v(xquiet.xloops.vbl) v(xquiet.xloops.vcasn) v(xquiet.xloops.rep_pre)
++ v(xquiet.xloops.vbp) v(xquiet.xloops.vbl) v(xquiet.xloops.vcasn) v(xquiet.xloops.rep_pre) v(vdda)
 * 2 ns steps between the pulses read the same wake time as 1 ns and save a sixth of the run
 * the record runs 3 tau_ac of ss_cold (1.4 us) past release 3
 tran 0.2n 5.7u 0 2n
@@ -95,6 +95,32 @@ meas tran settled_vbp find v(xquiet.xloops.vbp) at=5.6u
 meas tran settled_vbl find v(xquiet.xloops.vbl) at=5.6u
 meas tran settled_vcasn find v(xquiet.xloops.vcasn) at=5.6u
 meas tran settled_in find v(in_quiet) at=5.6u
+
+* margins to the nearer rail at the start of settle, mV; the lag is the distance still to go
+meas tran line_vdda find v(vdda) when v(boost_d)=0.9 rise=1
+let margin_vsink_mv = 1000 * (line_vsink - (line_vsink gt line_vdda / 2) * (2 * line_vsink - line_vdda))
+let margin_vsinkb_mv = 1000 * (line_vsinkb - (line_vsinkb gt line_vdda / 2) * (2 * line_vsinkb - line_vdda))
+let margin_vfeed_mv = 1000 * (line_vfeed - (line_vfeed gt line_vdda / 2) * (2 * line_vfeed - line_vdda))
+let margin_vfeedb_mv = 1000 * (line_vfeedb - (line_vfeedb gt line_vdda / 2) * (2 * line_vfeedb - line_vdda))
+let margin_vbp_mv = 1000 * (line_vbp - (line_vbp gt line_vdda / 2) * (2 * line_vbp - line_vdda))
+let margin_vbl_mv = 1000 * (line_vbl - (line_vbl gt line_vdda / 2) * (2 * line_vbl - line_vdda))
+let margin_vcasn_mv = 1000 * (line_vcasn - (line_vcasn gt line_vdda / 2) * (2 * line_vcasn - line_vdda))
+let margin_rep_pre_mv = 1000 * (line_rep_pre - (line_rep_pre gt line_vdda / 2) * (2 * line_rep_pre - line_vdda))
+let least = margin_vsink_mv
+let least = least - (least gt margin_vsinkb_mv) * (least - margin_vsinkb_mv)
+let least = least - (least gt margin_vfeed_mv) * (least - margin_vfeed_mv)
+let least = least - (least gt margin_vbp_mv) * (least - margin_vbp_mv)
+let least = least - (least gt margin_vcasn_mv) * (least - margin_vcasn_mv)
+let least = least - (least gt margin_rep_pre_mv) * (least - margin_rep_pre_mv)
+let margin_least_mv = least
+let lag_vsink_mv = 1000 * (settled_vsink - line_vsink)
+let lag_vfeed_mv = 1000 * (settled_vfeed - line_vfeed)
+let lag_vbp_mv = 1000 * (settled_vbp - line_vbp)
+let lag_vcasn_mv = 1000 * (settled_vcasn - line_vcasn)
+echo "line margins at the start of settle, mV"
+print margin_vsink_mv margin_vsinkb_mv margin_vfeed_mv margin_vbp_mv margin_vcasn_mv margin_rep_pre_mv
+print margin_vfeedb_mv margin_vbl_mv margin_least_mv
+print lag_vsink_mv lag_vfeed_mv lag_vbp_mv lag_vcasn_mv
 
 * residues at release 3 of the woken quiet channels, against the awake channel (which carries the pulse train)
 * and against their own level at the end of the record
