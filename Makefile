@@ -9,8 +9,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/wake_seq.vvp
 
 CROSSING_CONFIG := benches/crossings.toml
-CROSSINGS := slow_cold fast_hot_low slow_passives_low fast_passives_high
-CROSSING_BENCHES := gain loops walk trim sleep power
+CROSSINGS := slow_cold_passives_low fast_hot_low slow_passives_low fast_cold_passives_low
+CROSSING_BENCHES := wake function gain enc threshold psrr loops walk trim model agreement sleep power
 
 .PHONY: all netlists rtl flow gates logic sim test unit signoff crossings trim-mismatch plots layout clean compare-schematics schematic-png
 
@@ -90,19 +90,16 @@ test: all unit
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'; exit $$status
 
-# each block's shortest bench at the crossings, outside CI; the table is recorded in doc/
+# every bench with a row at the crossings, outside CI; the table is recorded in doc/
 # a missed row must not stop the sweep, so the status of signoff sim is left to the table
-# every crossing runs its benches in turn in its own copy of the tree, because a bench's run folder is
-# emptied by its next signoff sim, and the crossings run side by side
+# each run of a bench at a crossing has its own output folder, so the four crossings run side by side in one tree
 crossings: all
 	@rm -rf build/crossings
 	@for crossing in $(CROSSINGS); do \
-	  tree=build/crossings/tree.$$crossing; mkdir -p $$tree; \
-	  tar -c --exclude=./build/signoff --exclude=./build/crossings --exclude=./.git . | tar -x -C $$tree; \
-	  ( cd $$tree && for bench in $(CROSSING_BENCHES); do \
-	    run=$(CURDIR)/build/crossings/$$bench.$$crossing; mkdir -p $$run; echo "$$bench at $$crossing"; \
-	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$crossing > $$run/sim.log 2>&1; \
-	    cp build/signoff/crossings.sim.$$bench/spec/table.md $$run/ 2>/dev/null; \
+	  ( for bench in $(CROSSING_BENCHES); do \
+	    run=build/crossings/$$bench.$$crossing; mkdir -p $$run; echo "$$bench at $$crossing"; \
+	    signoff sim --out $$run/signoff $(CROSSING_CONFIG) $$bench --corner $$crossing > $$run/sim.log 2>&1; \
+	    cp $$run/signoff/spec/table.md $$run/ 2>/dev/null; \
 	  done ) & \
 	done; wait
 	$(PYTHON) scripts/crossings.py $(CROSSING_CONFIG) build/crossings $(CROSSING_BENCHES) > doc/crossings.rst

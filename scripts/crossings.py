@@ -8,6 +8,13 @@ import tomllib
 from pathlib import Path
 
 BENCHES = {
+    "wake": "whole channel from sleep: wake-up time, residues at release 3 and the preamplifier's line margins",
+    "function": "whole channel with its sequencer: hit decisions after power-on and wake-up",
+    "enc": "noise of the channel with 5 pF and 100 nA, estimate from .noise",
+    "threshold": "untrimmed threshold charge, without mismatch",
+    "psrr": "rejection of the digital supply at the comparator input",
+    "model": "channel model from block simulations: its wake-up time",
+    "agreement": "channel model against the transistors",
     "gain": "preamplifier, shaper and discri: gain, peaking and the DC level table at 0 and 100 nA",
     "loops": "phase margin of the preamplifier and both shaper stages",
     "walk": "comparator timing from 1.5 to 10 fC at a 1 fC threshold",

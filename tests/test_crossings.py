@@ -53,3 +53,38 @@ def test_crossings_garbled_table_is_a_failure(tmp_path):
     text = render(runs)
     assert figure_rows(text)[0][3] == "not run"
     assert "a row has 9 cells" in text.split("Runs without a figure")[1]
+
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def make_list(name):
+    """The words of one variable of the Makefile."""
+    for line in (ROOT / "Makefile").read_text().splitlines():
+        if line.startswith(f"{name} :="):
+            return line.split(":=", 1)[1].split()
+    raise AssertionError(f"the Makefile sets no {name}")
+
+
+def test_crossings_run_every_bench_with_a_row():
+    channel = tomllib.loads((ROOT / "signoff" / "channel.toml").read_text())
+    limits = tomllib.loads((ROOT / "signoff" / "channel.limits.toml").read_text())
+    fixed = {bench["name"] for bench in channel["bench"] if "no_corners" in bench}
+    with_rows = {spec["figure"].split(".")[0] for spec in channel.get("spec", []) + limits["spec"]} - fixed
+    config = tomllib.loads((ROOT / "benches" / "crossings.toml").read_text())
+    benches = make_list("CROSSING_BENCHES")
+    assert {"function", "wake"} <= with_rows
+    assert with_rows <= set(benches)
+    assert set(benches) <= {bench["name"] for bench in config["bench"]}
+
+
+def test_crossings_leave_out_the_sign_off_corners():
+    limits = tomllib.loads((ROOT / "signoff" / "channel.limits.toml").read_text())
+    config = tomllib.loads((ROOT / "benches" / "crossings.toml").read_text())
+
+    def point(corner):
+        return (corner["process"], corner["vdd"], corner["temp"], corner.get("res"), corner.get("cap"))
+
+    crossings = {corner["name"]: point(corner) for corner in config["corner"]}
+    assert set(make_list("CROSSINGS")) == set(crossings)
+    assert not set(crossings.values()) & {point(corner) for corner in limits["corner"]}
