@@ -9,7 +9,7 @@ set sizes {
            cascode       sky130_fd_pr__nfet_01v8_lvt   10    0.5   6
            load          sky130_fd_pr__pfet_01v8       10    1.5   8
            bleed         sky130_fd_pr__pfet_01v8_lvt   10    2     4
-           feedback      sky130_fd_pr__pfet_01v8       2     1     30
+           feedback      sky130_fd_pr__pfet_01v8       1.5   1     30
            sink          sky130_fd_pr__nfet_01v8       1.5   20    30
            feed_filter   sky130_fd_pr__nfet_01v8       0.5   20    4
            boost_switch  sky130_fd_pr__nfet_01v8       1     0.15  1
@@ -41,10 +41,11 @@ foreach {cell model w l nf} $sizes {
     set device($cell) [list $model $w $l $nf]
 }
 
-# the feedback row ends in a dummy at each side, the input row holds a dummy finger
-# at each end
+# the feedback row starts with a dummy on its source side, the input row holds a dummy finger
+# at each end; no dummy stands beside Mf's drain, because its gate over the well on out
+# would load fb with several fF in parallel with Cf
 set ends(feedback) 1
-set nf_rows(feedback) [expr {[lindex $device(feedback) 3] + 1 + 2 * $ends(feedback)}]
+set nf_rows(feedback) [expr {[lindex $device(feedback) 3] + 1 + $ends(feedback)}]
 set nf_rows(input) [expr {[lindex $device(input) 3] + 2}]
 
 # the row with the sink's own finger takes the fingers left over, in two diffusions
@@ -78,8 +79,8 @@ proc plain {cell source gate drain bulk} {
 }
 
 # the boost fingers share their sources with the unit finger, whose drain column is
-# its own; an end dummy has every terminal but its body on the net beside it, so the
-# comparison drops it
+# its own and ends the diffusion; the end dummy has every terminal on the source net,
+# so the comparison drops it
 proc unit_row {cell source boost_gate boost_drain unit_gate unit_drain bulk} {
     set units [lindex $::device($cell) 3]
     set dummy $::ends($cell)
@@ -88,9 +89,8 @@ proc unit_row {cell source boost_gate boost_drain unit_gate unit_drain bulk} {
     for {set c 0} {$c <= $units} {incr c} {
         lappend columns [expr {$c % 2 ? $boost_drain : $source}]
     }
-    lappend columns {*}[lrepeat [expr {1 + $dummy}] $unit_drain]
-    set gates [concat [lrepeat $dummy $source] [repeat $units $boost_gate] $unit_gate \
-                   [lrepeat $dummy $unit_drain]]
+    lappend columns $unit_drain
+    set gates [concat [lrepeat $dummy $source] [repeat $units $boost_gate] $unit_gate]
     list $columns $gates $bulk
 }
 

@@ -33,19 +33,19 @@ current at a large vdsat, so
 the load stays small and quiet} 115 -305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -60 2 0 {name=Cf model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 T {cf 100 fF} 2000 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1550 -60 0 0 {name=Mf L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=out model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1550 -60 0 0 {name=Mf L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=out model=pfet_01v8 spiceprefix=X}
 T {feedback, one unit, 0.56 uA
-plus leakage, gm/Id near 14
+plus leakage, gm/Id near 13
 so that its conductance moves
 little with the pulse; body on
 out in its own well for vfeed
-headroom, and W/L 2 to make up
+headroom, and W/L 1.5 to make up
 the lost body transconductance} 1665 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2500 300 0 0 {name=Msink L=20 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
 T {sink, one unit, long for low
 gm, wide enough to stay
 saturated at 0.56 uA} 2615 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2200 -60 0 0 {name=Mfboost L=1 W=60 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=out model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2200 -60 0 0 {name=Mfboost L=1 W=45 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=out model=pfet_01v8 spiceprefix=X}
 T {30 units of mf} 2315 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2200 80 2 1 {name=Mfboostsw L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=vss model=nfet_01v8 spiceprefix=X}
 T {boost feedback switch} 2315 55 0 0 0.2 0.2 {}
