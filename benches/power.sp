@@ -23,25 +23,22 @@ chit hit 0 10f
 cready ready 0 10f
 
 .control
-save i(vdda) i(vddd) v(ready) v(vdda) v(vddd)
-* the sequencer's standard cells lost counts at steps of 0.5 and 2 ns, so the step is held at 0.2 ns,
-* which gave the same ready time and power as 0.1 ns
+save i(vdda) i(vddd) v(clk) v(en) v(ready) v(vdda) v(vddd)
+
+* gear, because the trapezoidal rule on the standard cells' stiff internal nodes made the counter
+* skip counts at ff, 1.7 V, 85 C; 0.1 ns gave the same ready time and power as this 0.2 ns
+option method=gear
 tran 0.1n 2.5u 0 0.2n
-let half = v(vddd)[0] / 2
-set level = $&half
 
-* a channel that never asserted ready gets no power figure: the measure fails and voids the run
-meas tran ready_s when v(ready)=$level rise=1
-let ready_us = ready_s * 1e6
-print ready_us
-
+* the power is taken by the post script, and only when ready rose at the sequence's own count
 meas tran ia avg i(vdda) from=2u to=2.5u
 meas tran id avg i(vddd) from=2u to=2.5u
-if ready_us lt 1.9
-  let power_mw = -(ia * v(vdda)[0] + id * v(vddd)[0]) * 1000
-  print power_mw
-else
-  echo "ready rose after the power window opened at 2 us, so no power figure"
-end
+let vdda_v = v(vdda)[0]
+let vddd_v = v(vddd)[0]
+echo "ia id vdda vddd" > power_supply.txt
+echo "$&ia $&id $&vdda_v $&vddd_v" >> power_supply.txt
+set wr_singlescale
+set wr_vecnames
+wrdata power_wake.txt v(clk) v(en) v(ready)
 .endc
 .end

@@ -24,13 +24,20 @@ chit hit 0 10f
 cready ready 0 10f
 
 .control
-save i(vdda) i(vddd)
-* the sequencer's current is almost all in the clock edges at the clock gate, so the step is 0.05 ns
-* and the average runs over 8 whole periods
+save i(vdda) i(vddd) v(clk) v(ready) v(xdut.xseq.xwake_seq.gated_clk) v(xdut.xseq.xwake_seq.clknet_1_0__leaf_gated_clk) v(xdut.xseq.xwake_seq.clknet_1_1__leaf_gated_clk)
+
+* gear, as in the power deck; the sequencer's current is almost all in the clock edges at the clock gate,
+* so the step is 0.05 ns and the average runs over 8 whole periods
+option method=gear
 tran 0.05n 0.35u 0 0.05n
+
+* the current is taken by the post script, and only while ready stays low and the gated clock still
 meas tran ia avg i(vdda) from=0.15u to=0.35u
 meas tran id avg i(vddd) from=0.15u to=0.35u
-let idd_ua = -(ia + id) * 1e6
-print idd_ua
+echo "ia id" > sleep_supply.txt
+echo "$&ia $&id" >> sleep_supply.txt
+set wr_singlescale
+set wr_vecnames
+wrdata sleep_clock.txt v(clk) v(ready) v(xdut.xseq.xwake_seq.gated_clk) v(xdut.xseq.xwake_seq.clknet_1_0__leaf_gated_clk) v(xdut.xseq.xwake_seq.clknet_1_1__leaf_gated_clk)
 .endc
 .end
