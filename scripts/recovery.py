@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from agreement import ROOT, environment, run_deck  # noqa: E402
+from agreement import ROOT, environment  # noqa: E402
+from deck_run import run_deck  # noqa: E402
 from measure import MeasureError, main as measure  # noqa: E402
 
 DECKS = ROOT / "benches"

@@ -175,32 +175,6 @@ def test_read_params_refuses_a_missing_file(tmp_path):
         agreement.read_params(tmp_path / "none.txt")
 
 
-# decks
-
-def test_set_params_replaces_only_a_named_parameter():
-    text = "* title\n.param level_cm=1.4\nr1 a b 1k\n"
-    assert ".param level_cm=1.25\n" in agreement.set_params(text, {"level_cm": 1.25})
-    with pytest.raises(MeasureError):
-        agreement.set_params(text, {"level_dp": 1.25})
-
-
-def test_expand_writes_project_includes_in_place(tmp_path, monkeypatch):
-    monkeypatch.setattr(agreement, "ROOT", tmp_path)
-    (tmp_path / "inner.spice").write_text("r1 a b $ROOT\n")
-    (tmp_path / "deck.sp").write_text("* deck\n.include inner.spice\n.include /elsewhere/models.spice\n")
-    text = agreement.expand(tmp_path / "deck.sp", {"$ROOT": "/project"})
-    assert "r1 a b /project" in text
-    assert ".include /elsewhere/models.spice" in text
-
-
-def test_expand_refuses_a_deck_that_includes_a_deck(tmp_path, monkeypatch):
-    monkeypatch.setattr(agreement, "ROOT", tmp_path)
-    (tmp_path / "other.sp").write_text("* other\n")
-    (tmp_path / "deck.sp").write_text("* deck\n.include other.sp\n")
-    with pytest.raises(MeasureError):
-        agreement.expand(tmp_path / "deck.sp", {})
-
-
 def test_main_fails_outside_signoff(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDDD"):
         monkeypatch.delenv(name, raising=False)
