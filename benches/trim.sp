@@ -1,10 +1,13 @@
-* trim: range search of itrim from firing searches at codes 0 and 31, then the firing charge at every code
-* and untrimmed, each by bisection from an estimate of the DC table
+* trim: firing charge by bisection at a few anchor codes and untrimmed, every code from its DC offset of dp - dn
 
 .include $ROOT/netlist/channel.spice
 .include $ROOT/benches/fixture.spice
 
 .param vddd=1.8
+
+* 1 searches every code as well, for the interpolation's check outside CI
+.param trim_full=0
+.csparam trim_full={trim_full}
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -29,7 +32,7 @@ vfixed fixed 0 {itrim_ua*1u}
 .control
 save v(xdut.xloops.dp) v(xdut.xloops.dn) v(vddd) v(hit) v(fixed)
 
-* gain from the pulse height of 1 fC at code 0
+* gain from the pulse height of 1 fC at code 0, for the searches' first estimates
 tran 0.1n 200n 0 0.5n
 let dpdn = v(xdut.xloops.dp) - v(xdut.xloops.dn)
 meas tran base find dpdn at=49n
@@ -44,115 +47,51 @@ let fixed = v(fixed)[0]
 set fixed = $&fixed
 let high = v(vddd)[0]
 set high = $&high
+let full = trim_full
+set full = $&full
 
-* dc estimate of the range: itrim for 0.039 fC steps from codes 0 and 31 at 2 uA
-option reltol=1e-6 vntol=1e-9 abstol=1e-15
-alter itrim dc = 0
-op
-let dpdn = v(xdut.xloops.dp) - v(xdut.xloops.dn)
-set untrimmed = $&dpdn
-alter itrim dc = 2u
-op
-let zero = v(xdut.xloops.dp) - v(xdut.xloops.dn)
-set zero = $&zero
-alter vt0 dc = $high
-alter vt1 dc = $high
-alter vt2 dc = $high
-alter vt3 dc = $high
-alter vt4 dc = $high
-op
-let full = v(xdut.xloops.dp) - v(xdut.xloops.dn)
-let first_range = 2u * 0.039 * 31 * $slope / abs(full - $zero)
-set first_range = $&first_range
-alter itrim dc = $first_range
-op
-let full = v(xdut.xloops.dp) - v(xdut.xloops.dn)
-set first_full = $&full
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = 0
-alter vt4 dc = 0
-op
-let zero = v(xdut.xloops.dp) - v(xdut.xloops.dn)
-set first_zero = $&zero
-
-* firing searches; points 33 and 34 are codes 0 and 31 at the dc estimate of the range, which set the range
-* itself, 0 to 31 are the codes at the range and 32 is untrimmed
-* the charge is set through the transconductance of gq rather than q, because alterparam needs a reset,
-* which parses the deck again and costs about as much as a transient
-option reltol=1e-3 vntol=1e-6 abstol=1e-12
-echo "code charge" > trim_firing.txt
-echo "point charge transients" > trim_searches.txt
-set baselines = ( )
-set anchored = 0
-set middle_found = 0
-set runs = 0
-set charge = 0
-set charge_before = 0
-foreach point 33 34 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
-
-  * the range from the two first searches, then the dc tables at the range and at the fixture's own itrim
-  if $point = 0
-    let range = $first_range * 0.039 * 31 / abs($charge34 - $charge33)
-    set range = $&range
-    let itrim_ua = range * 1e6
-    print itrim_ua
-    option reltol=1e-6 vntol=1e-9 abstol=1e-15
-    foreach pass 1 2
-      if $pass = 1
-        set table = trim_codes.txt
-        alter itrim dc = $range
-      else
-        set table = trim_codes_fixed.txt
-        alter itrim dc = $fixed
-      end
-      echo "code baseline" > $table
-      foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-        let number = $code
-        let bit4 = floor(number / 16)
-        let bit3 = floor((number - 16 * bit4) / 8)
-        let bit2 = floor((number - 16 * bit4 - 8 * bit3) / 4)
-        let bit1 = floor((number - 16 * bit4 - 8 * bit3 - 4 * bit2) / 2)
-        let bit0 = number - 16 * bit4 - 8 * bit3 - 4 * bit2 - 2 * bit1
-        let level4 = bit4 * $high
-        let level3 = bit3 * $high
-        let level2 = bit2 * $high
-        let level1 = bit1 * $high
-        let level0 = bit0 * $high
-        alter vt4 dc = $&level4
-        alter vt3 dc = $&level3
-        alter vt2 dc = $&level2
-        alter vt1 dc = $&level1
-        alter vt0 dc = $&level0
-        op
-        let dpdn = v(xdut.xloops.dp) - v(xdut.xloops.dn)
-        echo "$code $&dpdn" >> $table
-        if $pass = 1
-          set baselines = ( $baselines $&dpdn )
-        end
-      end
-    end
-    option reltol=1e-3 vntol=1e-6 abstol=1e-12
+* points in the order taken, the phase in the hundreds and the code below it:
+* 2 the DC estimate of the range at 2 uA, 3 searches at that estimate, which set the range, 4 the anchors at the
+* range, 1 untrimmed, 5 every code at the range, 6 every code at the fixture's itrim
+set points = ( 200 231 300 331 400 410 421 431 100 )
+foreach phase 500 600
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    let point = $phase + $code
+    set points = ( $points $&point )
   end
+end
 
-  * code and itrim of the point
-  if $point = 32
-    let number = 0
+echo "code baseline charge" > trim_anchors.txt
+echo "code baseline" > trim_codes.txt
+echo "code baseline" > trim_codes_fixed.txt
+echo "point baseline charge transients" > trim_searches.txt
+set runs = 0
+foreach point $points
+  let phase = floor($point / 100)
+  let number = $point - 100 * phase
+  set phase = $&phase
+  set code = $&number
+
+  if $phase = 1
     alter itrim dc = 0
   end
-  if $point = 33
-    let number = 0
+  if $phase = 2
+    alter itrim dc = 2u
+  end
+  if $phase = 3
     alter itrim dc = $first_range
   end
-  if $point = 34
-    let number = 31
-    alter itrim dc = $first_range
-  end
-  if $point lt 32
-    let number = $point
+  if $phase = 4
     alter itrim dc = $range
   end
+  if $phase = 5
+    alter itrim dc = $range
+  end
+  if $phase = 6
+    alter itrim dc = $fixed
+  end
+
+  * the code's decode, the one place where a code reaches the DAC
   let bit4 = floor(number / 16)
   let bit3 = floor((number - 16 * bit4) / 8)
   let bit2 = floor((number - 16 * bit4 - 8 * bit3) / 4)
@@ -169,159 +108,172 @@ foreach point 33 34 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 2
   alter vt1 dc = $&level1
   alter vt0 dc = $&level0
 
-  * estimate and bracket; a firing charge taken from a neighbour's cancels the comparator's own offset,
-  * and from code 2 on the last two steps give the local slope, so the bracket narrows to 0.004 fC
-  set width = 0.24
-  if $point = 33
-    let estimate = -($first_zero) / $slope
+  * DC offset
+  option reltol=1e-6 vntol=1e-9 abstol=1e-15
+  op
+  let dpdn = v(xdut.xloops.dp) - v(xdut.xloops.dn)
+  set baseline = $&dpdn
+  if $phase = 5
+    echo "$code $baseline" >> trim_codes.txt
   end
-  if $point = 34
-    let estimate = $charge33 + (($first_zero) - ($first_full)) / $slope
-    set width = 0.06
+  if $phase = 6
+    echo "$code $baseline" >> trim_codes_fixed.txt
   end
-  if $point = 32
-    let estimate = -($untrimmed) / $slope
-    if $middle_found = 2
-      let estimate = ($charge15 + $charge16 + (($baselines[16]) + ($baselines[17]) - 2 * ($untrimmed)) / $slope) / 2
-      set width = 0.01
-    end
-  end
-  if $point lt 32
-    let index = $point + 1
-    set index = $&index
-    set baseline = $baselines[$index]
-    let estimate = -($baseline) / $slope
-    if $point = 0
-      let estimate = $charge33 + (($first_zero) - ($baseline)) / $slope
-      set width = 0.03
-    end
-    if $anchored ge 1
-      let estimate = $charge + (($previous) - ($baseline)) / $slope
-      set width = 0.01
-    end
-    if $anchored ge 2
-      let estimate = $charge + ($charge - $charge_before) * (($previous) - ($baseline)) / (($before) - ($previous))
-      set width = 0.004
-    end
-    if $anchored ge 1
-      set before = $previous
-    end
-    set previous = $baseline
-  end
-  let bottom = estimate - $width / 2
-  let top = estimate + $width / 2
-  set bottom = $&bottom
-  set top = $&top
-  set bottom_seen = 0
-  set top_seen = 0
-  set proven = 0
-  set tries = 0
 
-  * bisection until the bracket is 0.0003 fC or less, in three rounds at most
-  repeat 3
-    if $proven = 0
-      repeat 12
-        let open = ($top) - ($bottom)
-        if open gt 0.0003
-          let middle = ($bottom + $top) / 2
-          set middle = $&middle
-          let gain = $middle * 1e-6
+  * first estimate of the range, for 0.039 fC steps through the 1 fC gain
+  if $point = 200
+    set zero = $baseline
+  end
+  if $point = 231
+    let first_range = 2u * 0.039 * 31 * $slope / abs($baseline - $zero)
+    set first_range = $&first_range
+  end
+
+  * which points are searched, and the estimate that each search starts from; after codes 0 and 31 the
+  * estimate is read off the straight line through them, because the 1 fC gain is steeper than the span's
+  set search = 0
+  if $phase = 1
+    set search = 1
+  end
+  if $phase = 3
+    set search = 1
+  end
+  if $phase = 4
+    set search = 1
+  end
+  if $phase = 5
+    set search = $full
+  end
+  if $search = 1
+    if $point = 300
+      let estimate = -($baseline) / $slope
+      set width = 0.24
+    end
+    if $point = 331
+      let estimate = $anchor0 + (($base0) - ($baseline)) / $slope
+      set width = 0.06
+    end
+    if $point ge 400
+      let estimate = $anchor0 + (($baseline) - ($base0)) * ($anchor31 - $anchor0) / (($base31) - ($base0))
+      set width = 0.008
+    end
+    if $point lt 200
+      let estimate = $anchor0 + (($baseline) - ($base0)) * ($anchor31 - $anchor0) / (($base31) - ($base0))
+      set width = 0.008
+    end
+    let bottom = estimate - $width / 2
+    let top = estimate + $width / 2
+    set bottom = $&bottom
+    set top = $&top
+    set bottom_seen = 0
+    set top_seen = 0
+    set proven = 0
+    set tries = 0
+
+    * bisection to 0.00005 fC, in three rounds at most
+    option reltol=1e-3 vntol=1e-6 abstol=1e-12
+    repeat 3
+      if $proven = 0
+        repeat 14
+          let open = ($top) - ($bottom)
+          if open gt 0.00005
+            let middle = ($bottom + $top) / 2
+            set middle = $&middle
+            let gain = $middle * 1e-6
+            alter @g.xq.gq[gain] = $&gain
+            tran 0.1n 200n 0 0.5n
+            let tries = $tries + 1
+            set tries = $&tries
+            meas tran fired max v(hit) from=50n to=200n
+            if fired gt $level
+              set top = $middle
+              set top_seen = 1
+            else
+              set bottom = $middle
+              set bottom_seen = 1
+            end
+          end
+        end
+
+        * an end that no halving crossed is tried, and the bracket moves one width if it lies on the wrong side
+        if $bottom_seen = 0
+          let gain = $bottom * 1e-6
           alter @g.xq.gq[gain] = $&gain
           tran 0.1n 200n 0 0.5n
           let tries = $tries + 1
           set tries = $&tries
           meas tran fired max v(hit) from=50n to=200n
           if fired gt $level
-            set top = $middle
+            let lower = ($bottom) - $width
+            set top = $bottom
             set top_seen = 1
+            set bottom = $&lower
           else
-            set bottom = $middle
             set bottom_seen = 1
           end
         end
-      end
-
-      * an end that no halving crossed is tried, and the bracket moves one width if it lies on the wrong side
-      if $bottom_seen = 0
-        let gain = $bottom * 1e-6
-        alter @g.xq.gq[gain] = $&gain
-        tran 0.1n 200n 0 0.5n
-        let tries = $tries + 1
-        set tries = $&tries
-        meas tran fired max v(hit) from=50n to=200n
-        if fired gt $level
-          let lower = ($bottom) - $width
-          set top = $bottom
-          set top_seen = 1
-          set bottom = $&lower
-        else
-          set bottom_seen = 1
+        if $top_seen = 0
+          let gain = $top * 1e-6
+          alter @g.xq.gq[gain] = $&gain
+          tran 0.1n 200n 0 0.5n
+          let tries = $tries + 1
+          set tries = $&tries
+          meas tran fired max v(hit) from=50n to=200n
+          if fired gt $level
+            set top_seen = 1
+          else
+            let upper = ($top) + $width
+            set bottom = $top
+            set bottom_seen = 1
+            set top = $&upper
+          end
         end
-      end
-      if $top_seen = 0
-        let gain = $top * 1e-6
-        alter @g.xq.gq[gain] = $&gain
-        tran 0.1n 200n 0 0.5n
-        let tries = $tries + 1
-        set tries = $&tries
-        meas tran fired max v(hit) from=50n to=200n
-        if fired gt $level
-          set top_seen = 1
-        else
-          let upper = ($top) + $width
-          set bottom = $top
-          set bottom_seen = 1
-          set top = $&upper
-        end
-      end
-      if $bottom_seen = 1
-        if $top_seen = 1
-          set proven = 1
+        if $bottom_seen = 1
+          if $top_seen = 1
+            set proven = 1
+          end
         end
       end
     end
-  end
 
-  * a miss restarts the estimates from the gain alone
-  if $proven = 1
-    set charge_before = $charge
-    let firing = ($bottom + $top) / 2
-    set charge = $&firing
-    if $point lt 32
-      let next = $anchored + 1
-      set anchored = $&next
-    end
-  else
+    * a search that proved no bracket writes nan, which fails the figures
     set charge = nan
-    set anchored = 0
-  end
-  if $point = 15
-    set charge15 = $charge
-    let found = $middle_found + $proven
-    set middle_found = $&found
-  end
-  if $point = 16
-    set charge16 = $charge
-    let found = $middle_found + $proven
-    set middle_found = $&found
-  end
-  if $point = 33
-    set charge33 = $charge
-  end
-  if $point = 34
-    set charge34 = $charge
-  end
-  let runs = $runs + $tries
-  set runs = $&runs
-  echo "$point $charge $tries" >> trim_searches.txt
-  if $point = 32
-    echo "baseline charge" > trim_untrimmed.txt
-    echo "$untrimmed $charge" >> trim_untrimmed.txt
-  end
-  if $point lt 32
-    echo "$point $charge" >> trim_firing.txt
+    if $proven = 1
+      let firing = ($bottom + $top) / 2
+      set charge = $&firing
+    end
+    let runs = $runs + $tries
+    set runs = $&runs
+    echo "$point $baseline $charge $tries" >> trim_searches.txt
+
+    if $point = 300
+      set anchor0 = $charge
+      set base0 = $baseline
+    end
+    if $point = 331
+      set anchor31 = $charge
+      set base31 = $baseline
+      let range = $first_range * 0.039 * 31 / abs($anchor31 - $anchor0)
+      set range = $&range
+      let itrim_ua = range * 1e6
+      print itrim_ua
+    end
+    if $phase = 1
+      echo "baseline charge" > trim_untrimmed.txt
+      echo "$baseline $charge" >> trim_untrimmed.txt
+    end
+    if $phase = 4
+      echo "$code $baseline $charge" >> trim_anchors.txt
+    end
+    if $phase = 5
+      if $point = 500
+        echo "code charge" > trim_bisected.txt
+      end
+      echo "$code $charge" >> trim_bisected.txt
+    end
   end
 end
-print runs
+let transients = $runs
+print transients
 .endc
 .end

@@ -8,6 +8,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import trim_curve  # noqa: E402
+
 ELECTRONS_PER_FC = 6241.509
 
 
@@ -247,148 +250,79 @@ def read_noise(path):
     return values
 
 
-NETLIST_FIELD = re.compile(r"'[^']*'|\{[^}]*\}|\S+")
-EXTRACTED = re.compile(r"^\*\s*(\S+), extracted by\b")
-LEAST_NODES = {"b": 2, "c": 2, "d": 2, "e": 4, "f": 2, "g": 4, "h": 2, "i": 2, "j": 3, "l": 2, "m": 4, "q": 3,
-               "r": 2, "v": 2}
+EXTRACTED = re.compile(r"^\*\s*(\S+), extracted by\b[^\n]*\n\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends\b", re.M | re.S | re.I)
 
 
-def _netlist_lines(path, folder, seen):
-    """The cards of a deck with its continuations joined, and those of every file it includes by a relative path."""
-    if path in seen:
-        raise MeasureError(f"{path} includes itself")
-    seen.add(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} does not exist")
-    cards = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if line.startswith("+"):
-            if not cards:
-                raise MeasureError(f"{path}, line {number}: a continuation with no card before it")
-            cards[-1] = (cards[-1][0], cards[-1][1] + " " + line[1:], cards[-1][2])
-        else:
-            cards.append((path, line, number))
-    lines = []
-    for card in cards:
-        fields = card[1].split()
-        if len(fields) == 2 and fields[0].lower() in (".include", ".inc"):
-            name = fields[1].strip("'\"")
-            if not Path(name).is_absolute():
-                lines += _netlist_lines(folder / name, folder, seen)
-                continue
-        lines.append(card)
-    return lines
+def extracted_cells(folder):
+    """The fingers of every cell that signoff extracted, and the instances of those cells in the run's deck.
 
-
-def read_netlist(deck):
-    """The instances of a run's deck, by scope ('' for the top level, else the subcircuit's name).
-
-    Each instance maps to its nodes and its model or subcircuit, lower case as ngspice reads them. Files that the
-    deck includes by a relative path are read too; those by an absolute path are the kit's models. A subcircuit
-    under signoff's 'NAME, extracted by ...' comment is listed in the set of extracted cells.
+    signoff writes each extracted cell into cells.spice under a comment 'NAME, extracted by ...'; its fingers map to
+    their nets and model. An instance is a line of run.sp that ends in such a cell's name, before any parameters.
     """
-    deck = Path(deck)
-    scopes = {"": {}}
-    extracted = set()
-    scope = ""
-    control = False
-
-    # the deck's first line is its title
-    for path, line, number in _netlist_lines(deck, deck.parent, set())[1:]:
-        where = f"{path}, line {number}"
-        text = line.strip()
-        marked = EXTRACTED.match(text)
-        if marked:
-            extracted.add(marked.group(1).lower())
-        if not text or text.startswith("*"):
-            continue
-        keyword = text.split()[0].lower()
-        if keyword in (".control", ".endc"):
-            control = keyword == ".control"
-            continue
-        if control:
-            continue
-        if text.count("'") % 2 or text.count("{") != text.count("}"):
-            raise MeasureError(f"{where}: cannot read {text!r}")
-        fields = [field.lower() for field in NETLIST_FIELD.findall(text.split(";")[0])]
-        if keyword == ".subckt":
-            if scope or len(fields) < 2:
-                raise MeasureError(f"{where}: cannot read {text!r}")
-            scope = fields[1]
-            if scope in scopes:
-                raise MeasureError(f"{where}: subcircuit {scope} is defined twice")
-            scopes[scope] = {}
-            continue
-        if keyword == ".ends":
-            if not scope:
-                raise MeasureError(f"{where}: .ends outside a subcircuit")
-            scope = ""
-            continue
-        if keyword.startswith("."):
-            continue
-        if not keyword[0].isalpha():
-            raise MeasureError(f"{where}: cannot read {text!r}")
-        if keyword[0] == "x":
+    cells_path, deck_path = Path(folder) / "cells.spice", Path(folder) / "run.sp"
+    for path in (cells_path, deck_path):
+        if not path.is_file():
+            raise MeasureError(f"{path} does not exist")
+    cells = {}
+    for match in EXTRACTED.finditer(cells_path.read_text()):
+        if match.group(1).lower() != match.group(2).lower():
+            raise MeasureError(f"{cells_path}: the subcircuit under '{match.group(1)}, extracted by' is {match.group(2)}")
+        fingers = {}
+        for line in match.group(3).splitlines():
+            fields = line.lower().split()
+            if not fields or not fields[0].startswith("x"):
+                continue
             names = [field for field in fields[1:] if "=" not in field]
-            if len(names) < 2:
-                raise MeasureError(f"{where}: no nodes and subcircuit in {text!r}")
-            nodes, model = names[:-1], names[-1]
-        elif keyword[0] in LEAST_NODES:
-            least = LEAST_NODES[keyword[0]]
-            if len(fields) < least + 1:
-                raise MeasureError(f"{where}: too few nodes in {text!r}")
-            nodes = fields[1:least + 1]
-            model = fields[least + 1] if keyword[0] in "dmqj" and len(fields) > least + 1 else keyword[0]
-        else:
-            nodes, model = [], keyword[0]
-        if keyword in scopes[scope]:
-            raise MeasureError(f"{where}: {keyword} is named twice in {scope or 'the top level'}")
-        scopes[scope][keyword] = (nodes, model)
-    if scope:
-        raise MeasureError(f"{deck}: subcircuit {scope} is not closed")
-    return scopes, extracted
+            if len(names) < 3 or line.count("'") % 2:
+                raise MeasureError(f"{cells_path}: cannot read {line.strip()!r}")
+            fingers[fields[0]] = (names[:-1], names[-1])
+        cells[match.group(1).lower()] = fingers
+    instances = {}
+    for line in deck_path.read_text().lower().splitlines():
+        names = [field for field in line.split() if "=" not in field]
+        if len(names) > 1 and names[0].startswith("x") and names[-1] in cells:
+            instances[names[0]] = names[-1]
+    if missing := sorted(set(cells) - set(instances.values())):
+        raise MeasureError(f"{deck_path} has no instance of the extracted cell {', '.join(missing)}")
+    return cells, instances
 
 
-def group_of(device, netlist):
+def group_of(device, extracted):
     """The line of the budget that a noise device adds to, and the instance that holds the device.
 
-    A device of a drawn cell is named by its instance: m.xdut.xpre.xmin.msky130_fd_pr__nfet_01v8 is xdut.xpre.xmin.
-    The fingers of an extracted cell carry its extractor's names, so they are named by the cell's instance, their
-    model and their nets, with drain and source in name order, so that fingers drawn either way round add up.
+    The last part of a device's name is the element inside the kit's device, so m.xdut.xpre.xmin.msky130_fd_pr__nfet_01v8
+    is xdut.xpre.xmin. The fingers of an extracted cell carry its extractor's names, so they are named by the cell's
+    instance, their model and their nets, with drain and source in name order, so that fingers drawn either way round
+    add up.
     """
-    scopes, extracted = netlist
+    cells, instances = extracted
     parts = device.lower().split(".")
     if len(parts) > 1 and len(parts[0]) == 1:
         parts = parts[1:]
-    scope = ""
-    for index, part in enumerate(parts):
-        if part not in scopes[scope]:
-            raise MeasureError(f"noise device {device}: no {part} in {scope or 'the top level'} of the netlist")
-        nodes, model = scopes[scope][part]
-        if part.startswith("x") and model in scopes:
-            scope = model
-            continue
-        if len(parts) - index > 2:
-            raise MeasureError(f"noise device {device}: {part} is a device of model {model}, not a subcircuit")
-        path = ".".join(parts[:index + 1])
-        if scope not in extracted:
-            return path, path
-        cell = ".".join(parts[:index])
-        kind = model.split("__")[-1]
-        if re.search(r"fet|mos", model):
-            if len(nodes) != 4:
-                raise MeasureError(f"noise device {device}: {model} has {len(nodes)} nodes, not 4")
-            drain, gate, source, body = nodes
-            drain, source = sorted((drain, source))
-            return f"{cell}: {kind} d={drain} g={gate} s={source} b={body}", path
-        return f"{cell}: {kind} {' '.join(nodes)}", path
-    raise MeasureError(f"noise device {device} names subcircuit {scope}, not a device")
+    if len(parts) > 1:
+        parts = parts[:-1]
+    path = ".".join(parts)
+    if len(parts) < 2 or parts[-2] not in instances:
+        return path, path
+    cell = instances[parts[-2]]
+    if parts[-1] not in cells[cell]:
+        raise MeasureError(f"noise device {device}: the extracted cell {cell} has no {parts[-1]}")
+    nodes, model = cells[cell][parts[-1]]
+    kind = model.split("__")[-1]
+    prefix = ".".join(parts[:-1])
+    if re.search(r"fet|mos", model):
+        if len(nodes) != 4:
+            raise MeasureError(f"noise device {device}: {model} has {len(nodes)} nodes, not 4")
+        drain, gate, source, body = nodes
+        drain, source = sorted((drain, source))
+        return f"{prefix}: {kind} d={drain} g={gate} s={source} b={body}", path
+    return f"{prefix}: {kind} {' '.join(nodes)}", path
 
 
-def noise_budget(values, volts_per_electron, netlist, tolerance=1e-4):
+def noise_budget(values, volts_per_electron, extracted, tolerance=1e-4):
     """The output noise and each group's share in electrons, largest first, with the count of instances in it.
 
-    netlist is what read_netlist gives for the run's deck, and group_of names each device's group. Noise powers add
+    extracted is what extracted_cells gives for the run, and group_of names each device's group. Noise powers add
     within a group.
 
     values holds onoise_total, each device's onoise_total.DEVICE and its generators, which ngspice names
@@ -427,7 +361,7 @@ def noise_budget(values, volts_per_electron, netlist, tolerance=1e-4):
 
     shares, members = {}, {}
     for device in devices:
-        group, instance = group_of(device, netlist)
+        group, instance = group_of(device, extracted)
         shares[group] = shares.get(group, 0.0) + names[device] ** 2
         members.setdefault(group, set()).add(instance)
     ranked = sorted(((group, math.sqrt(power) / volts_per_electron, len(members[group])) for group, power in shares.items()),
@@ -502,57 +436,57 @@ def _recovery(folder, arguments):
     print(f"recovery_10fc_us = {late * 1e6:.4f}")
 
 
-def _code_table(path, column, least):
-    table = read_table(path, ["code", column], least, False)
-    codes = {}
-    for code, value in zip(table["code"], table[column]):
-        if code != round(code) or round(code) in codes:
-            raise MeasureError(f"{path}: code {code} is not a whole number or comes twice")
-        codes[round(code)] = value
-    return codes
-
-
 def _dc_thresholds(path, gain):
-    baselines = _code_table(path, "baseline", 32)
-    if sorted(baselines) != list(range(32)):
-        raise MeasureError(f"{path} needs codes 0 to 31 once each")
-    return {code: -baseline / gain for code, baseline in baselines.items()}
+    try:
+        offsets = trim_curve.read_offsets(path)
+    except trim_curve.CurveError as error:
+        raise MeasureError(str(error)) from None
+    return {code: -baseline / gain for code, baseline in offsets.items()}
+
+
+def trim_thresholds(folder):
+    """Every code's firing charge through the anchors, the anchors by code, and the untrimmed firing charge."""
+    try:
+        anchors = trim_curve.read_anchors(folder / "trim_anchors.txt")
+        firing = trim_curve.firing_charges(trim_curve.read_offsets(folder / "trim_codes.txt"), anchors)
+    except trim_curve.CurveError as error:
+        raise MeasureError(str(error)) from None
+    untrimmed = read_table(folder / "trim_untrimmed.txt", ["baseline", "charge"], 1, False)
+    centre = untrimmed["charge"][0]
+    anchored = read_table(folder / "trim_anchors.txt", ["code", "charge"], 2, False)
+    return firing, dict(zip(map(round, anchored["code"]), anchored["charge"])), centre
 
 
 def _trim(folder, arguments):
-    firing = firing_table(folder / "trim_firing.txt")
-    untrimmed = read_table(folder / "trim_untrimmed.txt", ["baseline"], 1, False)
-    centre = untrimmed.get("charge", [math.nan])[0]
-    if not math.isfinite(centre):
-        raise MeasureError("trim_untrimmed.txt gives no firing charge at itrim = 0")
+    firing, anchored, centre = trim_thresholds(folder)
     gain = read_table(folder / "trim_gain.txt", ["volts_per_fc"], 1, False)["volts_per_fc"][0]
     if gain <= 0:
         raise MeasureError(f"the gain from the 1 fC pulse is {gain:.4g} V/fC")
-    predicted = _dc_thresholds(folder / "trim_codes.txt", gain)
-    predicted_centre = -untrimmed["baseline"][0] / gain
 
-    # DC thresholds over the 1 fC gain, for comparison; they leave out the comparator's own offset
-    print("code  firing fC  step fC  dc fC")
+    # an anchor taken at the first estimate of the range lies off its code's offset at the range
+    print("code  firing fC  step fC  anchor fC")
     for code in range(32):
-        difference = f"{firing[code] - firing[code - 1]:8.5f}" if code else " " * 8
-        print(f"{code:4d}  {firing[code]:9.5f}  {difference}  {predicted[code]:.5f}")
-    print(f"untrimmed  {centre:.5f}  dc {predicted_centre:.5f}")
+        step = f"{firing[code] - firing[code - 1]:9.6f}" if code else " " * 9
+        anchor = f"{anchored[code]:.6f}" if code in anchored else ""
+        print(f"{code:4d}  {firing[code]:9.6f}  {step}  {anchor}")
+    print(f"untrimmed  {centre:.6f}")
 
     span, step, worst = trim_figures(firing, centre)
     print(f"span_fc = {span:.6f}")
     print(f"step_fc = {step:.6f}")
+    print(f"step_mean_fc = {abs(firing[31] - firing[0]) / 31:.6f}")
     print(f"largest step from code {worst} to {worst + 1}")
 
-    # the same DAC at the fixture's own itrim, in DC only, which gates nothing
-    span, step, _ = trim_figures(_dc_thresholds(folder / "trim_codes_fixed.txt", gain), predicted_centre)
+    # the same DAC at the fixture's own itrim, in DC through the 1 fC gain, which gates nothing
+    span, step, _ = trim_figures(_dc_thresholds(folder / "trim_codes_fixed.txt", gain), -read_table(
+        folder / "trim_untrimmed.txt", ["baseline"], 1, False)["baseline"][0] / gain)
     print(f"span_fixed_fc = {span:.6f}")
     print(f"step_fixed_fc = {step:.6f}")
 
 
 def _enc(folder, arguments):
     gain = read_table(folder / "enc_gain.txt", ["volts_per_electron"], 1, False)["volts_per_electron"][0]
-    netlist = read_netlist(folder / "run.sp")
-    total, ranked = noise_budget(read_noise(folder / "enc_noise.txt"), gain, netlist)
+    total, ranked = noise_budget(read_noise(folder / "enc_noise.txt"), gain, extracted_cells(folder))
     print(f"output noise {total:.1f} e rms at the input; largest contributors, in e rms:")
     for group, electrons, count in ranked[:arguments.count]:
         fingers = f" ({count} devices)" if count > 1 else ""

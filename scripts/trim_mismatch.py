@@ -2,23 +2,19 @@
 """Largest trim step and span over the mismatch samples of one corner, from the trim bench's run folders."""
 
 import argparse
-import math
 import statistics
 import sys
 import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, firing_table, read_table, trim_figures  # noqa: E402
+from measure import MeasureError, trim_figures, trim_thresholds  # noqa: E402
 
 
 def sample_figures(folder):
     """Span and largest step of one run folder, in fC."""
-    untrimmed = read_table(folder / "trim_untrimmed.txt", ["baseline"], 1, False)
-    centre = untrimmed.get("charge", [math.nan])[0]
-    if not math.isfinite(centre):
-        raise MeasureError(f"{folder}: no firing charge at itrim = 0")
-    span, step, _ = trim_figures(firing_table(folder / "trim_firing.txt"), centre)
+    firing, _, centre = trim_thresholds(folder)
+    span, step, _ = trim_figures(firing, centre)
     return span, step
 
 

@@ -452,15 +452,20 @@ def code_lines(table):
     return [f"{code} {value:.9g}" for code, value in table.items()]
 
 
-def write_trim(folder, steps, centre=0.4 + 15.5 * 0.039, firing=None, fixed_steps=(0.035,) * 31):
-    """The files of a trim run whose DC baselines over the gain give exactly its firing charges."""
+ANCHORS = (0, 10, 21, 31)
+
+
+def write_trim(folder, steps, centre=0.4 + 15.5 * 0.039, baselines=None, anchors=None, fixed_steps=(0.035,) * 31):
+    """The files of a trim run whose firing charges lie on a straight line through the DC baselines."""
     table = thresholds(steps)
-    lines = code_lines(table) if firing is None else firing
-    (folder / "trim_firing.txt").write_text("\n".join(["code charge"] + lines) + "\n")
+    offsets = {code: -GAIN * charge for code, charge in table.items()}
+    lines = code_lines(offsets) if baselines is None else baselines
+    (folder / "trim_codes.txt").write_text("\n".join(["code baseline"] + lines) + "\n")
+    if anchors is None:
+        anchors = [f"{code} {offsets[code]:.9g} {table[code]:.9g}" for code in ANCHORS]
+    (folder / "trim_anchors.txt").write_text("\n".join(["code baseline charge"] + anchors) + "\n")
     (folder / "trim_untrimmed.txt").write_text(f"baseline charge\n{-GAIN * centre:.9g} {centre:.9g}\n")
     (folder / "trim_gain.txt").write_text(f"volts_per_fc\n{GAIN}\n")
-    baselines = {code: -GAIN * charge for code, charge in table.items()}
-    (folder / "trim_codes.txt").write_text("\n".join(["code baseline"] + code_lines(baselines)) + "\n")
     fixed = {code: -GAIN * charge for code, charge in thresholds(fixed_steps, centre - 15.5 * 0.035).items()}
     (folder / "trim_codes_fixed.txt").write_text("\n".join(["code baseline"] + code_lines(fixed)) + "\n")
 
@@ -475,7 +480,8 @@ def test_trim_command_prints_the_figures(tmp_path, capsys):
     status, out = run_trim(tmp_path, capsys)
     assert status == 0
     figures = printed(out)
-    assert figures == {"span_fc": "0.604500", "step_fc": "0.039500", "span_fixed_fc": "0.542500", "step_fixed_fc": "0.035000"}
+    assert figures == {"span_fc": "0.604500", "step_fc": "0.039500", "step_mean_fc": "0.039016",
+                       "span_fixed_fc": "0.542500", "step_fixed_fc": "0.035000"}
     assert "largest step from code 12 to 13" in out
 
 
@@ -484,9 +490,24 @@ def test_trim_command_prints_every_code(tmp_path, capsys):
     status, out = run_trim(tmp_path, capsys)
     rows = {int(line.split()[0]): line.split()[1:] for line in out.splitlines() if line.split()[0].isdigit()}
     assert sorted(rows) == list(range(32))
-    assert rows[0] == ["0.40000", "0.40000"]
-    assert rows[13] == ["0.90750", "0.03950", "0.90750"]
-    assert rows[31][:2] == ["1.60950", "0.03900"]
+    assert rows[0] == ["0.400000", "0.400000"]
+    assert rows[13] == ["0.907500", "0.039500"]
+    assert rows[21] == ["1.219500", "0.039000", "1.219500"]
+    assert rows[31] == ["1.609500", "0.039000", "1.609500"]
+
+
+def test_trim_command_follows_a_curved_conversion(tmp_path, capsys):
+    # firing charges bowed against the offsets, through four anchors of a cubic
+    write_trim(tmp_path, [0.039] * 31)
+    offsets = {code: -0.036 - 0.0037 * code for code in range(32)}
+    charge = {code: 0.02 - 10.4 * offset - 0.7 * offset ** 2 for code, offset in offsets.items()}
+    write_trim(tmp_path, [0.039] * 31, centre=charge[15] + 0.001, baselines=code_lines(offsets),
+               anchors=[f"{code} {offsets[code]:.9g} {charge[code]:.12g}" for code in ANCHORS])
+    status, out = run_trim(tmp_path, capsys)
+    steps = [charge[code + 1] - charge[code] for code in range(31)]
+    assert status == 0
+    assert float(printed(out)["step_fc"]) == pytest.approx(max(steps), abs=1e-6)
+    assert float(printed(out)["span_fc"]) == pytest.approx(charge[15] + 0.001 - charge[0], abs=1e-6)
 
 
 def garbled(lines, fault):
@@ -498,48 +519,51 @@ def garbled(lines, fault):
     elif fault == "nan":
         lines[9] = "9 nan"
     elif fault == "words":
-        lines[9] = "9 charge"
+        lines[9] = "9 baseline"
     elif fault == "short line":
         lines[9] = "9"
     elif fault == "outside":
-        lines[9] = "32 0.751"
+        lines[9] = "32 -0.0713"
     elif fault == "fraction":
-        lines[9] = "9.5 0.751"
+        lines[9] = "9.5 -0.0713"
     return lines
 
 
 @pytest.mark.parametrize("fault", ["missing", "duplicated", "nan", "words", "short line", "outside", "fraction"])
 def test_trim_command_fails_on_a_garbled_table(tmp_path, capsys, fault):
-    write_trim(tmp_path, [0.039] * 31, firing=garbled(code_lines(thresholds([0.039] * 31)), fault))
+    offsets = {code: -GAIN * charge for code, charge in thresholds([0.039] * 31).items()}
+    write_trim(tmp_path, [0.039] * 31, baselines=garbled(code_lines(offsets), fault))
     status, out = run_trim(tmp_path, capsys)
     assert status == 1
     assert "step_fc" not in printed(out) and "Error:" in out
 
 
-def test_trim_command_names_the_code_without_a_bracket(tmp_path, capsys):
-    write_trim(tmp_path, [0.039] * 31, firing=garbled(code_lines(thresholds([0.039] * 31)), "nan"))
-    assert run_trim(tmp_path, capsys) == (1, "Error: " + str(tmp_path / "trim_firing.txt") + ": the search at code 9 proved no bracket\n")
+def test_trim_command_fails_on_an_anchor_without_a_bracket(tmp_path, capsys):
+    write_trim(tmp_path, [0.039] * 31, anchors=["0 -0.038 0.4", "10 -0.07505 nan", "31 -0.1529 1.609"])
+    status, out = run_trim(tmp_path, capsys)
+    assert status == 1 and "trim_anchors.txt, line 3" in out and "step_fc" not in printed(out)
 
 
 def test_trim_command_fails_without_the_untrimmed_threshold(tmp_path, capsys):
     write_trim(tmp_path, [0.039] * 31)
     (tmp_path / "trim_untrimmed.txt").write_text("baseline charge\n-0.095 nan\n")
     status, out = run_trim(tmp_path, capsys)
-    assert status == 1 and "itrim = 0" in out
+    assert status == 1 and "charge is not finite" in out
 
 
 @pytest.mark.parametrize("falling", [False, True])
-def test_trim_command_fails_on_a_step_the_wrong_way(tmp_path, capsys, falling):
+def test_trim_command_fails_on_an_offset_the_wrong_way(tmp_path, capsys, falling):
     table = thresholds(bumped((12, -0.005)))
     if falling:
         table = reverse(table)
-    write_trim(tmp_path, [0.039] * 31, firing=code_lines(table))
+    write_trim(tmp_path, [0.039] * 31, baselines=code_lines({code: -GAIN * charge for code, charge in table.items()}))
     status, out = run_trim(tmp_path, capsys)
     assert status == 1
     assert f"from code {18 if falling else 12} to {19 if falling else 13}" in out and "step_fc" not in printed(out)
 
 
-@pytest.mark.parametrize("name", ["trim_firing.txt", "trim_untrimmed.txt", "trim_gain.txt", "trim_codes.txt", "trim_codes_fixed.txt"])
+@pytest.mark.parametrize("name", ["trim_anchors.txt", "trim_untrimmed.txt", "trim_gain.txt", "trim_codes.txt",
+                                  "trim_codes_fixed.txt"])
 def test_trim_command_needs_every_file(tmp_path, capsys, name):
     write_trim(tmp_path, [0.039] * 31)
     (tmp_path / name).unlink()
@@ -592,10 +616,10 @@ def test_enc_ranks_in_both_orders(tmp_path, capsys, first, second):
               ".m.xdut.xb.xm2.msky130_fd_pr__pfet_01v8": {".id": second, ".1overf": 0.0}}
     (tmp_path / "enc_noise.txt").write_text("\n".join(noise_lines(shares)) + "\n")
     (tmp_path / "enc_gain.txt").write_text("volts_per_electron\n1e-9\n")
-    (tmp_path / "run.sp").write_text(
-        "* enc\n.subckt a in\nXM1 in in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
-        ".subckt b in\nXM2 in in 0 0 sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends\n"
-        ".subckt core in\nxa in a\nxb in b\n.ends\nxdut in core\n.end\n")
+    (tmp_path / "cells.spice").write_text(
+        "* a\n.subckt a in\nXM1 in in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
+        "* b\n.subckt b in\nXM2 in in 0 0 sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends\n")
+    (tmp_path / "run.sp").write_text("* enc\n.include cells.spice\n.subckt core in\nxa in a\nxb in b\n.ends\nxdut in core\n.end\n")
     status, out, rows = run_enc(tmp_path, capsys)
     assert status == 0 and "output noise 500.0 e" in out
     expected = [[f"{first * 1e9:.1f}", "xdut.xa.xm1"], [f"{second * 1e9:.1f}", "xdut.xb.xm2"]]
@@ -621,17 +645,21 @@ def test_enc_keeps_fingers_on_other_nets_apart(tmp_path, capsys):
     assert ["400.0", "xdut.xloops.xpre: nfet_01v8_lvt d=source g=vbp s=vss b=vss"] in rows
 
 
-@pytest.mark.parametrize("change", ["missing_device", "missing_cell", "missing_cells", "garbled", "open_quote",
-                                    "three_nodes", "digit"])
+@pytest.mark.parametrize("change", ["missing_device", "missing_instance", "missing_cells", "missing_deck", "garbled",
+                                    "open_quote", "three_nodes", "digit", "other_subcircuit"])
 def test_enc_refuses_a_netlist_it_cannot_read(tmp_path, capsys, change):
     copy_case("enc/extracted", tmp_path)
     cells = tmp_path / "cells.spice"
     if change == "missing_device":
         edit(cells, "X11 source in vss vss", "X13 source in vss vss")
-    elif change == "missing_cell":
-        edit(tmp_path / "run.sp", "xshaper vdda vss out shaper", "")
+    elif change == "missing_instance":
+        edit(tmp_path / "run.sp", "xpre vdda vss in out vbp preamp", "")
     elif change == "missing_cells":
         cells.unlink()
+    elif change == "missing_deck":
+        (tmp_path / "run.sp").unlink()
+    elif change == "other_subcircuit":
+        edit(cells, ".subckt preamp vdda", ".subckt preamp2 vdda")
     elif change == "garbled":
         edit(cells, "X5 vss in source vss sky130_fd_pr__nfet_01v8_lvt", "X5")
     elif change == "open_quote":

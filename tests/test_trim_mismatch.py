@@ -9,13 +9,17 @@ import trim_mismatch  # noqa: E402
 
 
 def write_sample(folder, step, centre_offset=0.0, big_step=None):
+    """A run folder whose firing charges lie on a straight line through its DC offsets, anchored at four codes."""
     folder.mkdir(parents=True)
     charges = [0.3 + step * code for code in range(32)]
     if big_step is not None:
         code, size = big_step
         charges = [charge + (size - step if index > code else 0.0) for index, charge in enumerate(charges)]
-    lines = ["code charge"] + [f"{code} {charge:.6f}" for code, charge in enumerate(charges)]
-    (folder / "trim_firing.txt").write_text("\n".join(lines) + "\n")
+    offsets = [-0.1 * charge for charge in charges]
+    lines = ["code baseline"] + [f"{code} {offset:.9f}" for code, offset in enumerate(offsets)]
+    (folder / "trim_codes.txt").write_text("\n".join(lines) + "\n")
+    lines = ["code baseline charge"] + [f"{code} {offsets[code]:.9f} {charges[code]:.8f}" for code in (0, 10, 21, 31)]
+    (folder / "trim_anchors.txt").write_text("\n".join(lines) + "\n")
     centre = (charges[15] + charges[16]) / 2 + centre_offset
     (folder / "trim_untrimmed.txt").write_text(f"baseline charge\n-0.05 {centre:.6f}\n")
 
@@ -57,8 +61,8 @@ def test_missing_folder_fails(tmp_path):
 
 def test_unproven_search_fails(tmp_path):
     write_sample(tmp_path / "tt_sample_1", 0.039)
-    path = tmp_path / "tt_sample_1" / "trim_firing.txt"
-    path.write_text(path.read_text().replace("\n7 ", "\n7 nan\n#", 1))
+    path = tmp_path / "tt_sample_1" / "trim_anchors.txt"
+    path.write_text(path.read_text().replace("\n10 ", "\n10 nan ", 1))
     with pytest.raises(MeasureError):
         trim_mismatch.sample_figures(tmp_path / "tt_sample_1")
 
