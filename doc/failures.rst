@@ -146,3 +146,6 @@ Trim reference off its pin
 
 Gate line loop ringing
    The follower that drives the 31 pF unit gate line closes a loop through the reference stacks, whose drain integrates on the compensation capacitor. With a bare 1.8 pF there and the follower at 1.5 uA, the unit current still swung by -13 to +11% 1 to 2 us after the drains rose, and some sizes settled to a wrong level within 7 us. A 500 um res_high_po in series with the capacitor gives a zero that holds the loop gain flat near 2 past the follower's pole, and the follower load is 2 um of the discri tail's mirror (about 5 uA). The unit current is then within 3% 1 us after the drain step and within 2% 2 us after it at tt, ss_cold, ff_hot and ff_cold (the DAC alone with its drains stepped from 0 to 0.35 V).
+
+Transient benches past the time-out with the thermometer DAC
+   At tt the function bench and the trim wake deck (four channels, 3.2 us) both ran past signoff's 30 minute time-out at commit f8566fe, with no convergence message in their logs, while the power bench (gate-level logic) finished in about 18 minutes and the gain, sleep and logic benches ran as before. The cause is not found yet. Suspects are the 31 extra co-simulated outputs with their bridges and the settling of the gate line loop at each step of the supply ramp; a run of the function deck with the unit selects held as static sources would separate them.
