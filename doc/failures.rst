@@ -137,3 +137,12 @@ Sequencer run once in an ngspice process
 
 Control variable read before it was set
    The trim search saved the previous charge before any search had run. ngspice printed "equals what?" and went on, and signoff voided the run for the error in its log. Both variables are set before the loop.
+
+Feedback gate on ground at ff and -40 C
+   With its body on ``vdda``, Mf at W/L 0.8 needed a V_SG of 1.20 V at tt and up to 1.30 V at ff and -40 C, so ``vfeed`` sat 27 mV above ground at ff_cold and had not left ground when settle began. The error frozen at release 3 left ``out`` 7.7 mV and S2 73 mV below the awake channel, the baseline crossed the trip point, the function bench made 4 errors at ff_cold and the wake bench read 5.53 us (both on commit 18e2de2). Mf, its copy in the bias and the boost fingers now have their bodies on their own sources, each in its own n-well, which removes about 0.1 V of body effect. They are also W/L 1.5 (W = 1.5 um, L = 1 um), which gives back the feedback transconductance that the body no longer adds (9.5 uS at tt, as before) and another 25 mV of headroom. ``vfeed`` is now 172 mV above ground at ff, 1.9 V and -40 C (``ff_cold`` and the crossing ``fast_cold_passives_low``) and 236 to 336 mV at the other corners and crossings (operating point on the schematic), and the copy stays at least 130 mV inside saturation. The wake bench prints every line's margin at the start of settle.
+
+Feedback dummy on fb over a well on out
+   The first cut of that fix, at W/L 2, kept the dummy finger beside Mf's drain with its gate, source and drain on ``fb``. Once the well moved to ``out``, the dummy's gate and junctions put several fF between ``fb`` and ``out``, in parallel with Cf, and with the larger transconductance the gain at ff_hot and 85 C fell from 77.8 to 69.7 mV/fC (extracted preamplifier). That dummy is gone, so Mf's drain column ends the diffusion, and W/L 1.5 brings the gain back to 75.2 mV/fC there.
+
+Crossings that repeated sign-off corners
+   The crossings ``slow_cold`` and ``fast_passives_high`` were the same points as ``ss_cold`` and the new ``ff_cold``, so the fast, cold point with short time constants, where ``vfeed`` has the least headroom, was never run. Both now have passives low, and a test checks that no crossing repeats a corner.

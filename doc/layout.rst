@@ -12,7 +12,7 @@ Both images are made from the GDS by ``$PYTHON_EXE layout/preamp_png.py``. The s
 Floorplan
 ---------
 
-The cell is 194.2 um by 62.2 um. A routing channel runs across it, with the sink array below and two rows of devices above.
+The cell is 184.6 um by 62.2 um. A routing channel runs across it, with the sink array below and two rows of devices above.
 
 The signal row stands on the channel. It runs from the input device through the bleed source, the cascode, the load, the hold switch and Cf to the feedback row and the two boost switches. That end lies above the right end of the sink array. The ``fb`` track in the channel joins the feedback devices, Cf and the sink's own finger, which is at the centre of the array. The filter row lies above the input end of the signal row: the hold inverter, the filter bypass pair and the Mf gate filter. Cfeed stands on the channel at the left of both rows.
 
@@ -25,7 +25,7 @@ Every device is strapped in its own first and second metal: sources low in the d
 Matching
 --------
 
-The input device has one dummy finger at each end of its diffusion, with gate, source and drain on ``vss``. The feedback row is one diffusion of 33 pfet_01v8 fingers of W = 1 um and L = 1.25 um: a dummy, the 30 boost fingers, Mf and a dummy. Mf shares its source column with the boost fingers, and its drain column (``fb``) is its own. It cannot sit at the centre of a shared diffusion, because a boost finger beside it would share the ``fb`` column. Each end dummy has its gate, source and drain on the net beside it (``out`` or ``fb``), so LVS drops it. Magic's extraction warns that each of the four dummies misses a terminal and joins it to that net, which is expected.
+The input device has one dummy finger at each end of its diffusion, with gate, source and drain on ``vss``. The feedback row is one diffusion of 32 pfet_01v8 fingers of W = 1.5 um and L = 1 um: a dummy, the 30 boost fingers and Mf. Its n-well and guard ring are on ``out``, the common source, and are kept apart from every well on ``vdda``. Mf shares its source column with the boost fingers, and its drain column (``fb``) is its own and ends the diffusion. It cannot sit at the centre of a shared diffusion, because a boost finger beside it would share the ``fb`` column. No dummy stands beside Mf's drain, because with the well on ``out`` a dummy there, its gate on ``fb``, would put several fF in parallel with Cf. The dummy at the other end has its gate, source and drain on ``out``, so LVS drops it. Magic's extraction warns that each of the three dummies misses a terminal and joins it to that net, which is expected.
 
 The sink array holds the 30 boost sink fingers and the sink's finger, with no dummy. Three rows carry eight boost fingers each. In the second row from the channel, a left diffusion of three boost fingers and the sink's finger ends 2.5 um left of the array's centre line, and a right diffusion of three boost fingers starts 2.5 um right of it. The sink's finger therefore lies at the centre of the array, among the boost fingers, but at the edge of its diffusion. Its ``fb`` column must be that edge, because a boost finger beside it would share the column and a shorted dummy there would put about 0.14 pF of L = 20 um gate on ``fb``, which is the input node. The long gates make the fingers less sensitive to the edge of their diffusion.
 
@@ -41,7 +41,7 @@ input          Min                    nfet_01v8_lvt                    10       
 cascode        Mcas                   nfet_01v8_lvt                    10           0.5       6
 load           Mload                  pfet_01v8                        10           1.5       8
 bleed          Mbleed                 pfet_01v8_lvt                    10           2         4
-feedback       Mfboost, Mf            pfet_01v8                        1            1.25      30 + 1 + 2 dummies
+feedback       Mfboost, Mf            pfet_01v8                        1.5          1         30 + 1 + 1 dummy
 sink           Msinkboost, Msink      nfet_01v8                        1.5          20        30 + 1
 feed_filter    Mfeed1 to Mfeed4       nfet_01v8                        0.5          20        4
 boost_switch   Mfboostsw              nfet_01v8                        1            0.15      1
@@ -62,26 +62,26 @@ Verification
 
 ``signoff/preamp.toml`` checks the drawn cell: DRC in the kit's KLayout deck and in Magic's full rules, LVS against ``build/xschem/preamp.spice``, extraction, and the ``pm_preamp`` row of the specification on the extracted preamplifier. The ``loops`` bench includes the whole channel. The other seven leaf cells are simulated from their schematics, which ``make layout`` writes as plain subcircuits into ``build/layout/leaves.spice``, so the bench holds no drawn cell but the preamplifier. The run's logs show the preamplifier as Magic's flat netlist (devices ``X0`` onwards, one for each finger).
 
-Results of ``signoff run signoff/preamp.toml`` in the whole CI run of commit 36639be, which ended SIGNOFF PASS:
+Results of ``signoff run signoff/preamp.toml`` on the tree of commit c074549, which ended SIGNOFF PASS:
 
 ==============================  =============  ============
 item                            value          source
 ==============================  =============  ============
 DRC errors, KLayout and Magic   0              layout
 LVS                             match          layout
-wiring capacitance              917 fF         extracted
-area                            12085 um2      layout
+wiring capacitance              902 fF         extracted
+area                            11492 um2      layout
 planted fault                   caught by LVS  layout
 ==============================  =============  ============
 
-Phase margin of the preamplifier loop (``loops.pm_preamp_deg``, whose limit in the specification is 60 deg at least), from the same run on the extracted preamplifier, and from ``signoff sim signoff/preamp.toml loops --corner CORNER --schematic`` on the schematic at the commit before the channel tracks were reordered, which also predates the present Mf and sink and was not run again:
+Phase margin of the preamplifier loop (``loops.pm_preamp_deg``, whose limit in the specification is 60 deg at least) on the extracted preamplifier, from the same run and from the same run on the tree of commit 18e2de2, before Mf's body moved to ``out``:
 
 =========  ==============  ==============
-corner     extracted       schematic
+corner     c074549         18e2de2
 =========  ==============  ==============
-tt         78.6 deg        80.8 deg
-ss_cold    82.2 deg        83.7 deg
-ff_hot     76.5 deg        76.1 deg
+tt         87.9 deg        78.6 deg
+ss_cold    91.7 deg        82.2 deg
+ff_hot     81.7 deg        76.5 deg
 =========  ==============  ==============
 
 In the run of commit d7297db the extracted cell lost 4 to 5 deg against the schematic. The largest wiring loads there on the loop are 83 fF on ``cascode_source`` (most of it the input device's drain strap over its source columns) and 64 fF on ``out``. The supply and bias nets carry more (694 fF on ``vss``, 379 fF on ``vsinkb``), most of it the sink array's straps and gate lines.
