@@ -286,7 +286,7 @@ The channel after the trim redesign was reviewed as landed, with the new corner 
      - With its body on ``vdda``, Mf at W/L 0.8 needed a V_SG of up to 1.30 V at ff and -40 C, so ``vfeed`` sat 27 mV above ground and was still on ground when settle began. At ``ff_cold`` the frozen error left S2 73 mV off at release 3, the function bench made 4 errors and the wake bench read 5.53 us. No corner was fast and cold, and the crossings ran neither function nor wake.
      - serious
      - Mf, its copy in the bias and the boost fingers have their bodies on their sources in their own n-wells, at W/L 1.5, and no dummy stands beside Mf's drain. The wake bench prints every preamplifier line's margin to the nearer rail at the start of settle, and ``make crossings`` runs every bench that has a row, with the fast, cold point at passives low among its crossings.
-     - ``function``, ``wake``, ``gain``, ``enc``, ``walk`` and ``loops`` at ``ff_cold`` and tt, and ``gain`` and ``enc`` at ss_cold and ff_hot, with the preamplifier extracted (commit c074549). At ``ff_cold``: no errors, wake-up 1.39 us, ``vfeed`` 182 mV above ground at the start of settle and every other line at least 500 mV inside. ``make crossings`` at its four crossings.
+     - ``function``, ``wake``, ``gain``, ``enc``, ``walk`` and ``loops`` at ``ff_cold`` and tt, and ``gain`` and ``enc`` at ss_cold and ff_hot, with the preamplifier extracted (commit c074549). At ``ff_cold``: no errors, wake-up 1.39 us, ``vfeed`` 182 mV and ``vfeedb`` 154 mV above ground at the start of settle, and every other line at least 519 mV inside its rails. ``make crossings`` at its four crossings.
 
 Cases from a second reading of the plan
 ---------------------------------------
