@@ -26,9 +26,9 @@ cready ready 0 10f
 save i(vdda) i(vddd) v(clk) v(en) v(ready) v(vdda) v(vddd)
 
 * gear, because the trapezoidal rule on the standard cells' stiff internal nodes made the counter
-* skip counts at ff, 1.7 V, 85 C; 0.1 ns gave the same ready time and power as this 0.2 ns
+* skip counts at ff, 1.7 V, 85 C; under gear 0.2 ns read 0.611 mW at ff_cold against 0.725 mW at 0.1 ns, so the step is 0.1 ns
 option method=gear
-tran 0.1n 2.5u 0 0.2n
+tran 0.05n 2.5u 0 0.1n
 
 * the power is taken by the post script, and only when ready rose at the sequence's own count
 meas tran ia avg i(vdda) from=2u to=2.5u

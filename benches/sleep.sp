@@ -26,10 +26,11 @@ cready ready 0 10f
 .control
 save i(vdda) i(vddd) v(clk) v(ready) v(xdut.xseq.xwake_seq.gated_clk) v(xdut.xseq.xwake_seq.clknet_1_0__leaf_gated_clk) v(xdut.xseq.xwake_seq.clknet_1_1__leaf_gated_clk)
 
-* gear, as in the power deck; the sequencer's current is almost all in the clock edges at the clock gate,
-* so the step is 0.05 ns and the average runs over 8 whole periods
+* gear, as in the power deck; the sequencer's current is almost all in the clock edges at the clock gate, and at
+* ff_hot it read 0.628, 0.605 and 0.601 uA at 0.05, 0.025 and 0.0125 ns, so the step is 0.025 ns; the average runs
+* over 8 whole periods
 option method=gear
-tran 0.05n 0.35u 0 0.05n
+tran 0.025n 0.35u 0 0.025n
 
 * the current is taken by the post script, and only while ready stays low and the gated clock still
 meas tran ia avg i(vdda) from=0.15u to=0.35u

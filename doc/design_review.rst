@@ -268,6 +268,41 @@ The channel with the whole specification built was reviewed as landed, with one 
      - Extracted devices are grouped by model and terminal nets, read from the run's netlist, so the input device reads as one line.
      - ``enc`` at every corner, and the grouping tests in ``tests/test_measure.py``.
 
+Review after the trim redesign
+------------------------------
+
+The channel after the trim redesign was reviewed as landed, with one whole run on a clean clone, reruns of the power bench and of the gate-level sequencer at ff, 1.7 V and 85 C, and the trim record read code by code. The rows below are those answered so far. DR-26 comes from the review of the plan's sections on the thermometer DAC, the gate-level sequencer and the trim search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-26
+     - At ff, 1.7 V and 85 C the gate-level sequencer counted 0 to 15, then 25 to 31, then 61, under the trapezoidal rule at 0.2 ns, so ``ready`` rose after 24 counted cycles instead of 56 and the power bench still printed a figure.
+     - serious
+     - The power and sleep decks run gear integration. Their figures come from ``scripts/wake_check.py``, which reads the phase lengths from the package ``wake_phases`` and gives the power only when ``ready`` rises on the sequence's own clock edge after ``en`` (59, or 60 for ``en``'s asynchrony), and the sleep current only while ``ready`` and every gated clock net stay low.
+     - ``power`` and ``sleep`` at every corner and in the crossings; the known-answer tests of the count in ``tests/test_wake_check.py`` (a skipped count, a late ``ready``, an on-time one, garbled records).
+   * - R-27
+     - The trim bench ran 157 transients a corner, 12 to 15 minutes, and was the tail of CI; 30 mismatch samples would add as much again.
+     - serious
+     - Each run bisects four anchor codes (0, 10, 21, 31) and the untrimmed channel, and takes every code's firing charge from its DC offset of ``dp - dn`` through the cubic through the anchors (``scripts/trim_curve.py``). One method serves the corners and the mismatch samples. ``make trim-firing`` bisects every code and records the difference.
+     - ``trim`` rows at every corner and ``trim_step_mismatch``; the tests of the interpolation in ``tests/test_trim_curve.py``. On the binary DAC ``doc/trim_firing.txt`` reads differences up to 0.00032 fC (ss_cold) against 0.0001 fC, from its carries, so the check is open until it is made on the thermometer DAC.
+   * - R-28
+     - The bisection ended at 0.00025 fC, which read as +/-0.6% of a step between neighbours.
+     - serious
+     - Every bisection ends at 0.00005 fC, and every code's firing charge and step is printed.
+     - ``trim`` rows; ``doc/trim_firing.txt``.
+   * - DR-26
+     - CI could not come back to 30 minutes with a full trim run in each of 30 mismatch samples, and six firing searches at 0.0001 fC cost 3 to 5 minutes.
+     - serious
+     - The range is set in DC from two searches at the DC estimate, converted through those searches' own firing charges, and the anchors are then searched at the range, so one run is about 65 transients and 100 operating points.
+     - The trim bench's run time in ``doc/trim_firing.txt``.
+
 Cases from a second reading of the plan
 ---------------------------------------
 

@@ -137,3 +137,12 @@ Sequencer run once in an ngspice process
 
 Control variable read before it was set
    The trim search saved the previous charge before any search had run. ngspice printed "equals what?" and went on, and signoff voided the run for the error in its log. Both variables are set before the loop.
+
+Gate-level counter skipping counts under the trapezoidal rule
+   At ff, 1.7 V and 85 C the power bench ran the sequencer's standard cells with the trapezoidal rule at a 0.2 ns step. The counter went from 15 to 25 and from 31 to 61, so ``ready`` rose 0.526 us after the start instead of 1.576 us, and the deck still printed a power figure because ``ready`` had risen before its window. The clock at the flops was clean, and the same cells counted in order under gear integration at 0.2 ns and under the trapezoidal rule at 0.05 ns, so the skip was an artefact of the trapezoidal rule on the cells' stiff internal nodes (the kit's cell netlists carry no junction areas) and not a race in the logic. The power and sleep decks now run gear at 0.2 ns and 0.05 ns, and their figures come from ``scripts/wake_check.py``, which gives none unless ``ready`` rises on the sequence's own clock edge after ``en`` (or one later) in the power deck, and unless ``ready`` and the gated clock stay low in the sleep deck.
+
+Untrimmed threshold off the trim curve
+   The firing charge of every code is one smooth function of its DC offset of ``dp - dn`` only while ``itrim`` flows, because the DAC steers a fixed total between the loads. With ``itrim`` at zero that total is gone, the loads' operating point moves, and the untrimmed firing charge lay 0.0011 fC below the curve through the codes at tt. The untrimmed threshold is searched on its own and is not an anchor of the curve.
+
+Binary DAC carries against the DC interpolation
+   At the binary DAC's carries (codes 7 to 8, 15 to 16 and 23 to 24) the firing step is up to 0.7% smaller than its DC offset step predicts, so blocks of codes between carries sit off the smooth curve through the anchors, by up to 0.00017 fC at tt and 0.00032 fC at ss_cold (``doc/trim_firing.txt``), against the 0.0001 fC that the interpolation is held to. Tighter transient tolerances (reltol 1e-4) moved the bisected charges by 3e-6 fC only, so the difference is the circuit's and not the solver's. Its cause inside the DAC was not isolated; the bits' cells differ in size, and a pulse moves the discri outputs that they drive, which a DC offset cannot show. The span and the largest step still agree with a bisection at every code within 0.00017 fC at every corner. A thermometer DAC has no carries, and the check at every code is to be made again on it.
