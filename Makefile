@@ -31,7 +31,7 @@ rtl: $(SEQUENCER) $(TRIM_MAP)
 
 $(SEQUENCER): $(LOGIC_SOURCES) rtl/wake_seq_cosim.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s wake_seq_cosim -o $@ rtl/wake_seq_cosim.sv $(LOGIC_SOURCES) $(SC_HD)/primitives.v $(SC_HD)/sky130_fd_sc_hd.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s channel_logic_cosim -o $@ rtl/wake_seq_cosim.sv $(LOGIC_SOURCES) $(SC_HD)/primitives.v $(SC_HD)/sky130_fd_sc_hd.v
 
 # the decoder's own unit ranks, which the static benches take in place of the logic
 $(TRIM_MAP): rtl/trim_decoder.sv scripts/trim_map_bench.sv scripts/trim_map.py

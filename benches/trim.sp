@@ -13,16 +13,44 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vbench vbench 0 {vdd}
 
-xdut vdda vddd 0 in hit ibias ith itrim trim4 trim3 trim2 trim1 trim0 vddd 0 0 0 0 channel_core
+xdut vdda vddd 0 in hit ibias ith itrim vddd 0 0 0 0
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18
++ sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 channel_core
 chit hit 0 10f
 ibias vbench ibias 10u
 ith vbench ith {ith_ua*1u}
 itrim vbench itrim dc {itrim_ua*1u}
-vt4 trim4 0 0
-vt3 trim3 0 0
-vt2 trim2 0 0
-vt1 trim1 0 0
-vt0 trim0 0 0
+vsel0 sel0 0 0
+vsel1 sel1 0 0
+vsel2 sel2 0 0
+vsel3 sel3 0 0
+vsel4 sel4 0 0
+vsel5 sel5 0 0
+vsel6 sel6 0 0
+vsel7 sel7 0 0
+vsel8 sel8 0 0
+vsel9 sel9 0 0
+vsel10 sel10 0 0
+vsel11 sel11 0 0
+vsel12 sel12 0 0
+vsel13 sel13 0 0
+vsel14 sel14 0 0
+vsel15 sel15 0 0
+vsel16 sel16 0 0
+vsel17 sel17 0 0
+vsel18 sel18 0 0
+vsel19 sel19 0 0
+vsel20 sel20 0 0
+vsel21 sel21 0 0
+vsel22 sel22 0 0
+vsel23 sel23 0 0
+vsel24 sel24 0 0
+vsel25 sel25 0 0
+vsel26 sel26 0 0
+vsel27 sel27 0 0
+vsel28 sel28 0 0
+vsel29 sel29 0 0
+vsel30 sel30 0 0
 xdet in 0 detector leak=100n
 xq in 0 mon charge q=1 t=50n
 
@@ -45,13 +73,15 @@ let half = v(vddd)[0] / 2
 set level = $&half
 let fixed = v(fixed)[0]
 set fixed = $&fixed
+let probe = 0.6 * fixed
+set probe = $&probe
 let high = v(vddd)[0]
 set high = $&high
 let full = trim_full
 set full = $&full
 
 * points in the order taken, the phase in the hundreds and the code below it:
-* 2 the DC estimate of the range at 2 uA, 3 searches at that estimate, which set the range, 4 the anchors at the
+* 2 the DC estimate of the range at 0.6 of the fixture's itrim, 3 searches at that estimate, which set the range, 4 the anchors at the
 * range, 1 untrimmed, 5 every code at the range, 6 every code at the fixture's itrim
 set points = ( 200 231 300 331 400 410 421 431 100 )
 foreach phase 500 600
@@ -76,7 +106,7 @@ foreach point $points
     alter itrim dc = 0
   end
   if $phase = 2
-    alter itrim dc = 2u
+    alter itrim dc = $probe
   end
   if $phase = 3
     alter itrim dc = $first_range
@@ -92,21 +122,13 @@ foreach point $points
   end
 
   * the code's decode, the one place where a code reaches the DAC
-  let bit4 = floor(number / 16)
-  let bit3 = floor((number - 16 * bit4) / 8)
-  let bit2 = floor((number - 16 * bit4 - 8 * bit3) / 4)
-  let bit1 = floor((number - 16 * bit4 - 8 * bit3 - 4 * bit2) / 2)
-  let bit0 = number - 16 * bit4 - 8 * bit3 - 4 * bit2 - 2 * bit1
-  let level4 = bit4 * $high
-  let level3 = bit3 * $high
-  let level2 = bit2 * $high
-  let level1 = bit1 * $high
-  let level0 = bit0 * $high
-  alter vt4 dc = $&level4
-  alter vt3 dc = $&level3
-  alter vt2 dc = $&level2
-  alter vt1 dc = $&level1
-  alter vt0 dc = $&level0
+  foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+    if $code gt trim_rank_$unit
+      alter vsel$unit dc = $high
+    else
+      alter vsel$unit dc = 0
+    end
+  end
 
   * DC offset
   option reltol=1e-6 vntol=1e-9 abstol=1e-15
@@ -125,7 +147,7 @@ foreach point $points
     set zero = $baseline
   end
   if $point = 231
-    let first_range = 2u * 0.039 * 31 * $slope / abs($baseline - $zero)
+    let first_range = $probe * 0.039 * 31 * $slope / abs($baseline - $zero)
     set first_range = $&first_range
   end
 
