@@ -147,8 +147,8 @@ Trim reference off its pin
 Gate line loop ringing
    The follower that drives the 31 pF unit gate line closes a loop through the reference stacks, whose drain integrates on the compensation capacitor. With a bare 1.8 pF there and the follower at 1.5 uA, the unit current still swung by -13 to +11% 1 to 2 us after the drains rose, and some sizes settled to a wrong level within 7 us. A 500 um res_high_po in series with the capacitor gives a zero that holds the loop gain flat near 2 past the follower's pole, and the follower load is 2 um of the discri tail's mirror (about 5 uA). The unit current is then within 3% 1 us after the drain step and within 2% 2 us after it at tt, ss_cold, ff_hot and ff_cold (the DAC alone with its drains stepped from 0 to 0.35 V).
 
-Transient benches past the time-out with the thermometer DAC
-   At tt the function bench and the trim wake deck (four channels, 3.2 us) both ran past signoff's 30 minute time-out at commit f8566fe, with no convergence message in their logs, while the power bench (gate-level logic) finished in about 18 minutes and the gain, sleep and logic benches ran as before. The cause is not found yet. Suspects are the 31 extra co-simulated outputs with their bridges and the settling of the gate line loop at each step of the supply ramp; a run of the function deck with the unit selects held as static sources would separate them.
+Co-simulated logic stalled at time zero
+   At tt the function bench and the trim wake deck (four channels, 3.2 us) both ran past signoff's 30 minute time-out at commit f8566fe, with no convergence message in their logs, while the power bench (gate-level logic) finished. The sequencer with the decoder alone, through d_cosim and Icarus in a deck of its own, never left time zero either, and the same logic with its outputs cut to 32 bits ran 2 us in 0.3 s. One d_cosim output vector wider than 32 bits stalls the simulation, so ``channel_logic_cosim`` gives its outputs as two vectors (6 phases and 31 unit selects), with which the same deck ran 2 us in 0.16 s with ``ready`` 1.478 us after ``en``. Two d_cosim instances were no way out: Icarus runs once in an ngspice process, and an Icarus instance beside a Verilator one crashed ngspice.
 
 Feedback gate on ground at ff and -40 C
    With its body on ``vdda``, Mf at W/L 0.8 needed a V_SG of 1.20 V at tt and up to 1.30 V at ff and -40 C, so ``vfeed`` sat 27 mV above ground at ff_cold and had not left ground when settle began. The error frozen at release 3 left ``out`` 7.7 mV and S2 73 mV below the awake channel, the baseline crossed the trip point, the function bench made 4 errors at ff_cold and the wake bench read 5.53 us (both on commit 18e2de2). Mf, its copy in the bias and the boost fingers now have their bodies on their own sources, each in its own n-well, which removes about 0.1 V of body effect. They are also W/L 1.5 (W = 1.5 um, L = 1 um), which gives back the feedback transconductance that the body no longer adds (9.5 uS at tt, as before) and another 25 mV of headroom. ``vfeed`` is now 172 mV above ground at ff, 1.9 V and -40 C (``ff_cold`` and the crossing ``fast_cold_passives_low``) and 236 to 336 mV at the other corners and crossings (operating point on the schematic), and the copy stays at least 130 mV inside saturation. The wake bench prints every line's margin at the start of settle.
