@@ -1,7 +1,7 @@
 kawaki-front readout channel
 ============================
 
-The channel reads a 5 pF silicon diode in bursts and sleeps between them. It is built in sky130A with 1.8 V devices on two supplies, ``vdda`` for the analog blocks and ``vddd`` for the comparator's second stage and the sequencer. A charge drawn out of ``in`` is integrated by a telescopic cascode preamplifier whose PMOS feedback transistor Mf works in saturation and also carries the detector leakage. Two common-source stages with resistive feedback shape the pulse to CR-RC2. The pulse is AC coupled into a resistively loaded NMOS pair, whose load resistors take the threshold current ``ith`` and the 5-bit trim current, and a two-stage leading-edge comparator drives ``hit``.
+The channel reads a 5 pF silicon diode in bursts and sleeps between them. It is built in sky130A with 1.8 V devices on two supplies, ``vdda`` for the analog blocks and ``vddd`` for the comparator's second stage and the sequencer. A charge drawn out of ``in`` is integrated by a telescopic cascode preamplifier whose PMOS feedback transistor Mf works in saturation and also carries the detector leakage. Mf sits in its own n-well with its body on its source (``out``), which keeps its gate line ``vfeed`` at least 150 mV above ground at every corner. Two common-source stages with resistive feedback shape the pulse to CR-RC2. The pulse is AC coupled into a resistively loaded NMOS pair, whose load resistors take the threshold current ``ith`` and the current of a 5-bit thermometer-coded trim DAC, and a two-stage leading-edge comparator drives ``hit``.
 
 The channel wakes by time-constant switching. While ``en`` is low every bias mirror is off and the sequencer's clock is gated. When ``en`` rises, the sequencer ``wake_seq`` starts the bias lines, then holds the preamplifier output, both shaper outputs and both gates of the pair at replica levels through low-impedance switches while Mf's current is boosted about 30 times. The holds are then released in signal order, and ``ready`` is asserted about 1.48 us after ``en``.
 
@@ -11,7 +11,7 @@ The channel wakes by time-constant switching. While ``en`` is low every bias mir
     5 pF, leak  in  +--------+ out  +----+ s1  +----+ s2   C_ac  +--------+ dp/dn  +------------+
     -----------+--->| preamp |----->| S1 |---->| S2 |---||--+-->| discri |=======>| comparator |--> hit
                +<---| Mf, Cf | fb   +----+     +----+  C_ac |   | R_L    |        +------------+
-                    +--------+        ^          ^    quiet-||-->|  ith   |<-- trimdac <- trim[4:0], itrim
+                    +--------+        ^          ^    quiet-||-->|  ith   |<-- trimdac <- 31 unit selects, itrim
                         ^  ^          |          |             +--------+
            hold, boost  |  +------ replica levels and hold switches ------+
     ibias -> [bias] ----+        [replica]                        [ctrl] <- [wake_seq] <- clk, rst_n, en
@@ -53,10 +53,10 @@ Pins
      - Threshold current, steered into one load resistor. 5.0 uA sets the threshold near 1 fC at typical.
    * - ``itrim``
      - current input
-     - Trim-range reference. The DAC steers 31 units of ``itrim``/56 between the loads by the code, and a fixed 0.2 unit into ``dn``.
+     - Trim-range reference into eight unit stacks, so a unit carries ``itrim``/8 (55 nA at 0.44 uA). The DAC steers 31 units between the loads by the code, and a fixed 0.2 unit into ``dn``.
    * - ``trim[4:0]``
      - static input
-     - Trim code on ``vddd``. The zero of the trim lies between codes 15 and 16.
+     - Trim code on ``vddd``. The logic decodes it into 31 unit selects (unit k is on while the code exceeds k), so each step adds one unit. The zero of the trim lies between codes 15 and 16.
    * - ``clk``
      - input
      - Sequencer clock, 40 MHz.

@@ -277,46 +277,25 @@ The channel with the whole specification built was reviewed as landed, with one 
      - minor
      - Extracted devices are grouped by model and terminal nets, read from the run's netlist, so the input device reads as one line.
      - ``enc`` at every corner, and the grouping tests in ``tests/test_measure.py``.
+Review of the trim redesign
+---------------------------
+
+The channel after the trim redesign was reviewed as landed, with one whole run on a clean clone, reruns of the power bench and of the gate-level sequencer at ff, 1.7 V and 85 C, a mismatch run of the DAC's unit alone, and the trim record read code by code. The locked corners gained ``ff_cold`` (ff, 1.9 V, -40 C, passives high) and the rows gained ``trim_step_mismatch``. DR-26 comes from the review of the plan's sections on the thermometer DAC, the gate-level sequencer and the trim search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - R-25
      - The binary DAC's unit (W 2, L 8 um at 55 nA, weak inversion) has a current sigma of 2.0%, so the middle step compares 16 units with 15 and 29 of 30 mismatch samples missed 0.040 fC.
      - serious
      - The DAC is thermometer coded: 31 units of W 1, L 20 um, four in series, each on its own switch pair and its own level shifter in ``ctrl``. ``trim_decoder`` in ``channel_logic`` decodes ``trim[4:0]`` and goes through the flow with the sequencer, and the static benches take the code through the decoder's own map (``channel_coded`` in ``benches/fixture.spice``).
-     - ``make trim-unit`` (``doc/trim_unit.txt``): 0.44 to 0.50% a unit in five samples of 155 units at tt, against 1.77 to 2.14% for the binary unit. The decoder test of the logic bench on the RTL and the routed netlist. ``trim_step_mismatch`` once the trim bench runs on the new DAC.
-
-Review of the trim redesign
----------------------------
-
-The channel after the trim redesign was reviewed as landed, with the new corner ``ff_cold`` (ff, 1.9 V, -40 C, passives high) added to the locked corners.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 8 30 22
-
-   * - Id
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - R-31
-     - With its body on ``vdda``, Mf at W/L 0.8 needed a V_SG of up to 1.30 V at ff and -40 C, so ``vfeed`` sat 27 mV above ground and was still on ground when settle began. At ``ff_cold`` the frozen error left S2 73 mV off at release 3, the function bench made 4 errors and the wake bench read 5.53 us. No corner was fast and cold, and the crossings ran neither function nor wake.
-     - serious
-     - Mf, its copy in the bias and the boost fingers have their bodies on their sources in their own n-wells, at W/L 1.5, and no dummy stands beside Mf's drain. The wake bench prints every preamplifier line's margin to the nearer rail at the start of settle, and ``make crossings`` runs every bench that has a row, with the fast, cold point at passives low among its crossings.
-     - ``function``, ``wake``, ``gain``, ``enc``, ``walk`` and ``loops`` at ``ff_cold`` and tt, and ``gain`` and ``enc`` at ss_cold and ff_hot, with the preamplifier extracted (commit c074549). At ``ff_cold``: no errors, wake-up 1.39 us, ``vfeed`` 182 mV and ``vfeedb`` 154 mV above ground at the start of settle, and every other line at least 519 mV inside its rails. ``make crossings`` at its four crossings.
-
-Review after the trim redesign
-------------------------------
-
-The channel after the trim redesign was reviewed as landed, with one whole run on a clean clone, reruns of the power bench and of the gate-level sequencer at ff, 1.7 V and 85 C, and the trim record read code by code. The rows below are those answered so far. DR-26 comes from the review of the plan's sections on the thermometer DAC, the gate-level sequencer and the trim search.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 8 30 22
-
-   * - Id
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
+     - ``make trim-unit`` (``doc/trim_unit.txt``): 0.44 to 0.50% a unit in five samples of 155 units at tt, against 1.77 to 2.14% for the binary unit. The decoder test of the logic bench on the RTL and the routed netlist. ``trim_step_mismatch`` at tt: the largest step of each of 30 samples lies between 0.03936 and 0.03981 fC (``signoff sim`` of the trim bench at tt on the tree of commit b49bf5a, ``doc/trim_mismatch.txt``).
    * - R-26
      - At ff, 1.7 V and 85 C the gate-level sequencer counted 0 to 15, then 25 to 31, then 61, under the trapezoidal rule at 0.2 ns, so ``ready`` rose after 24 counted cycles instead of 56 and the power bench still printed a figure.
      - serious
@@ -326,7 +305,7 @@ The channel after the trim redesign was reviewed as landed, with one whole run o
      - The trim bench ran 157 transients a corner, 12 to 15 minutes, and was the tail of CI; 30 mismatch samples would add as much again.
      - serious
      - Each run bisects four anchor codes (0, 10, 21, 31) and the untrimmed channel, and takes every code's firing charge from its DC offset of ``dp - dn`` through the cubic through the anchors (``scripts/trim_curve.py``). One method serves the corners and the mismatch samples. ``make trim-firing`` bisects every code and records the difference.
-     - ``trim`` rows at every corner and ``trim_step_mismatch``; the tests of the interpolation in ``tests/test_trim_curve.py``. On the binary DAC ``doc/trim_firing.txt`` reads differences up to 0.00032 fC (ss_cold) against 0.0001 fC, from its carries, so the check is open until it is made on the thermometer DAC.
+     - ``trim`` rows at every corner and ``trim_step_mismatch``; the tests of the interpolation in ``tests/test_trim_curve.py``. On the binary DAC ``doc/trim_firing.txt`` reads differences up to 0.00032 fC (ss_cold) against 0.0001 fC, in blocks bounded by its carries. ``make trim-firing`` has not been run on the thermometer DAC, so the 0.0001 fC check is open.
    * - R-28
      - The bisection ended at 0.00025 fC, which read as +/-0.6% of a step between neighbours.
      - serious
@@ -337,6 +316,21 @@ The channel after the trim redesign was reviewed as landed, with one whole run o
      - serious
      - The range is set in DC from two searches at the DC estimate, converted through those searches' own firing charges, and the anchors are then searched at the range, so one run is about 65 transients and 100 operating points.
      - The trim bench's run time in ``doc/trim_firing.txt``.
+   * - R-29
+     - The datasheet did not say what ``itrim`` must do over temperature: with the fixture's ``itrim`` held, the crossings read steps of 0.0358 to 0.0479 fC.
+     - minor
+     - Not built yet. The trim bench prints the ``itrim`` of its range search and, as ``span_fixed_fc`` and ``step_fixed_fc``, the span and largest step at the fixture's ``itrim``, from which the held-``itrim`` table is to be made.
+     - Not built yet.
+   * - R-30
+     - The tree repeated itself: ``wake_sequence`` beside six decks' own stimulus, a hand-made SPICE reader for the noise list, ``run_deck`` inside the model's script, three code decodes in the trim deck and four copies of the tree for the crossings.
+     - minor
+     - The noise list is grouped by signoff's extracted cell and the finger's nets. ``run_deck`` is in ``scripts/deck_run.py``. The trim deck sets a code in one place, from the decoder's own map. The crossings run in one tree, each bench and crossing in its own output folder. The decks' shared stimulus is not done yet: ``wake_sequence`` still stands beside the clock, reset and ``en`` lines of the function, power, sleep and model wake decks.
+     - ``tests/test_measure.py``, ``tests/test_deck_run.py``, ``tests/test_crossings.py``.
+   * - R-31
+     - With its body on ``vdda``, Mf at W/L 0.8 needed a V_SG of up to 1.30 V at ff and -40 C, so ``vfeed`` sat 27 mV above ground and was still on ground when settle began. At ``ff_cold`` the frozen error left S2 73 mV off at release 3, the function bench made 4 errors and the wake bench read 5.53 us. No corner was fast and cold, and the crossings ran neither function nor wake.
+     - serious
+     - Mf, its copy in the bias and the boost fingers have their bodies on their sources in their own n-wells, at W/L 1.5, and no dummy stands beside Mf's drain. The wake bench prints every preamplifier line's margin to the nearer rail at the start of settle, and ``make crossings`` runs every bench that has a row, with the fast, cold point at passives low among its crossings.
+     - ``function``, ``wake``, ``gain``, ``enc``, ``walk`` and ``loops`` at ``ff_cold`` and tt, and ``gain`` and ``enc`` at ss_cold and ff_hot, with the preamplifier extracted (commit c074549). At ``ff_cold``: no errors, wake-up 1.39 us, ``vfeed`` 182 mV and ``vfeedb`` 154 mV above ground at the start of settle, and every other line at least 519 mV inside its rails. ``make crossings`` at its four crossings.
 
 Cases from a second reading of the plan
 ---------------------------------------

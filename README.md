@@ -1,16 +1,16 @@
 # kawaki-front
 
-A duty-cycled charge-sensitive readout channel in sky130A for an industrial radiation monitor. It reads a 5 pF silicon diode in bursts and sleeps between them. The channel holds a telescopic cascode preamplifier with an active PMOS feedback transistor, a CR-RC2 shaper of two common-source stages, an AC-coupled resistively loaded NMOS pair with a threshold current and a 5-bit trim DAC, a two-stage leading-edge comparator, and a SystemVerilog wake-up sequencer. It wakes by time-constant switching: during a settle window timed by the sequencer, switches force the preamplifier output, the shaper stages and the coupling nodes to replica levels and the feedback current is boosted, and the switches then release in order.
+A duty-cycled charge-sensitive readout channel in sky130A for an industrial radiation monitor. It reads a 5 pF silicon diode in bursts and sleeps between them. The channel holds a telescopic cascode preamplifier with an active PMOS feedback transistor, a CR-RC2 shaper of two common-source stages, an AC-coupled resistively loaded NMOS pair with a threshold current and a 5-bit thermometer-coded trim DAC, a two-stage leading-edge comparator, and SystemVerilog logic that holds the wake-up sequencer and the trim decoder. It wakes by time-constant switching: during a settle window timed by the sequencer, switches force the preamplifier output, the shaper stages and the coupling nodes to replica levels and the feedback current is boosted, and the switches then release in order.
 
 ```
  detector        vdda domain                                                    vddd domain
  5 pF, leak  in  +--------+ out  +----+ s1  +----+ s2   C_ac  +--------+ dp/dn  +------------+
  -----------+--->| preamp |----->| S1 |---->| S2 |---||--+-->| discri |=======>| comparator |--> hit
             +<---| Mf, Cf | fb   +----+     +----+  C_ac |   | R_L    |        +------------+
-                 +--------+        ^          ^    quiet-||-->|  ith   |<-- trimdac <- trim[4:0], itrim
+                 +--------+        ^          ^    quiet-||-->|  ith   |<-- trimdac <- 31 unit selects, itrim
                      ^  ^          |          |             +--------+
         hold, boost  |  +------ replica levels and hold switches ------+
- ibias -> [bias] ----+        [replica]                        [ctrl] <- [wake_seq] <- clk, rst_n, en
+ ibias -> [bias] ----+        [replica]                        [ctrl] <- [channel_logic] <- clk, rst_n, en, trim[4:0]
 ```
 
 ## Results
@@ -85,10 +85,10 @@ The crossings of process, supply, temperature and passives that the sign-off cor
 | folder | contents |
 |---|---|
 | `xschem/` | the eight leaf cells |
-| `netlist/` | `channel.spice` (the levels above the leaves, with the three loops closed across their port pairs), `sequencer.spice` (the sequencer through d_cosim) and `channel_gates.spice` (the channel with the sequencer's gate-level netlist) |
-| `rtl/` | `wake_seq.sv` with the package of its phase lengths, and its co-simulation wrapper |
+| `netlist/` | `channel.spice` (the levels above the leaves, with the three loops closed across their port pairs), `sequencer.spice` (the channel logic through d_cosim) and `channel_gates.spice` (the channel with the logic's gate-level netlist) |
+| `rtl/` | `channel_logic.sv`, the logic's top, which holds `wake_seq.sv` (with the package of its phase lengths) and `trim_decoder.sv`, and the co-simulation wrapper |
 | `model/` | the real-number channel model and its Icarus benches |
-| `flow/` | the OpenROAD flow's configuration, constraints and scripts for `wake_seq`, and the script that writes its gate-level netlist |
+| `flow/` | the OpenROAD flow's configuration, constraints and scripts for `channel_logic`, and the script that writes its gate-level netlist |
 | `layout/` | `preamp.tcl`, the Magic script that draws the preamplifier, and the script of its image |
 | `benches/` | one ngspice deck for each bench, the model's block decks, the shared detector and sources, and the configurations of the crossings and the datasheet's curves |
 | `scripts/` | hit counting, wake-up time, trim and noise arithmetic, the model's fits, the recovery run, the trim mismatch record, the logic bench's runner, the flow's figures, the schematic comparison and the curves |
