@@ -121,7 +121,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - In sleep the discri's trim cascodes cut the DAC off, so the long unit stacks sit at zero drain voltage while ``itrim`` still biases their gates. At wake-up their channel charge kicks the unit gate line (about 30 pF), which recovers with its capacitance over the reference's gm, 1 to 25 us.
      - serious
      - The gate line is driven by an lvt follower whose gate is the reference's drain, loaded by 2 um of the discri tail's mirror (about 5 uA, off in sleep), so the kick is taken at the follower's source and the reference only trims the level. A 500 um res_high_po in series with a 30 um square MIM capacitor at ``itrim`` keeps the loop's phase. The reference is eight unit stacks, so ``itrim`` is 0.44 uA for 55 nA a unit.
-     - ``make trim-wake`` (``doc/trim_wake.txt``, outside CI): the threshold of a woken channel against an awake one 3 us after ``en`` at codes 0 and 31, at tt, ss_cold, ff_hot and ff_cold. The wake row stays at code 16. Missed: on the tree of commit a1bb51e the woken threshold was 0.31, 0.24, 0.37 and 0.24 fC from the awake channel's 3 us after ``en`` (tt, ss_cold, ff_hot, ff_cold), with the gate line still 19 to 38 mV low after a dip of 240 to 330 mV at release. The follower's load is off in sleep, so the line is undriven until ``bias_en``. This stays open.
+     - ``make trim-wake`` (``doc/trim_wake.txt``, outside CI): the threshold of a woken channel against an awake one 3 us after ``en`` at codes 0 and 31, at tt, ss_cold, ff_hot and ff_cold. The wake row stays at code 16. Missed: on the tree of commit a1bb51e the woken threshold was 0.31, 0.24, 0.37 and 0.24 fC from the awake channel's 3 us after ``en`` (tt, ss_cold, ff_hot, ff_cold), with the gate line still 19 to 38 mV low after a dip of 240 to 330 mV at release. The follower's load is off in sleep, the likely cause. This stays open.
    * - DR-25
      - In a thermometer DAC each step is one unit, so a linear gradient adds that unit's own position offset to its step whatever the selection order.
      - serious

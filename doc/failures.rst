@@ -169,5 +169,5 @@ Binary DAC carries against the DC interpolation
    At the binary DAC's carries (codes 7 to 8, 15 to 16 and 23 to 24) the firing step is up to 0.7% smaller than its DC offset step predicts, so blocks of codes between carries sit off the smooth curve through the anchors, by up to 0.00017 fC at tt and 0.00032 fC at ss_cold (``doc/trim_firing.txt``), against the 0.0001 fC that the interpolation is held to. Tighter transient tolerances (reltol 1e-4) moved the bisected charges by 3e-6 fC only, so the difference is the circuit's and not the solver's. Its cause inside the DAC was not isolated; the bits' cells differ in size, and a pulse moves the discri outputs that they drive, which a DC offset cannot show. The span and the largest step still agree with a bisection at every code within 0.00017 fC at every corner. A thermometer DAC has no carries, and the check at every code is to be made again on it.
 
 Unit gate line still low 3 us after enable
-   With the thermometer DAC's gate line driven by an lvt follower whose load is a share of the discri tail, the woken threshold at codes 0 and 31 was 0.24 to 0.37 fC from the awake channel's 3 us after ``en`` at the four corners (``make trim-wake`` on the tree of commit a1bb51e, ``doc/trim_wake.txt``), against 0.2 fC. The line dips 240 to 330 mV when the stacks' drains rise and is still 19 to 38 mV low at 3 us, because the follower's load, and so its pull, is off until ``bias_en`` and the reference's loop then recovers slowly. At code 16 the two sides cancel and the wake row holds. Not mended yet: the follower needs a load that stays on in sleep, or the units' drains held at their run level in sleep.
+   With the thermometer DAC's gate line driven by an lvt follower whose load is a share of the discri tail, the woken threshold at codes 0 and 31 was 0.24 to 0.37 fC from the awake channel's 3 us after ``en`` at the four corners (``make trim-wake`` on the tree of commit a1bb51e, ``doc/trim_wake.txt``), against 0.2 fC. The line dips 240 to 330 mV when the stacks' drains rise and is still 19 to 38 mV low at 3 us. The likely cause is that the follower's load, and so its pull, is off until ``bias_en``, after which the reference's loop recovers slowly; no run has confirmed it yet. At code 16 the two sides cancel and the wake row holds. Not mended yet: the follower needs a load that stays on in sleep, or the units' drains held at their run level in sleep.
 
