@@ -24,7 +24,7 @@ chit hit 0 10f
 cready ready 0 10f
 
 .control
-save i(vdda) i(vddd) v(clk) v(ready) v(xdut.xseq.xwake_seq.gated_clk) v(xdut.xseq.xwake_seq.clknet_1_0__leaf_gated_clk) v(xdut.xseq.xwake_seq.clknet_1_1__leaf_gated_clk)
+save i(vdda) i(vddd) v(clk) v(ready) v(xdut.xseq.xchannel_logic.sequencer.gated_clk) v(xdut.xseq.xchannel_logic.clknet_1_0__leaf_sequencer.gated_clk) v(xdut.xseq.xchannel_logic.clknet_1_1__leaf_sequencer.gated_clk)
 
 * gear, as in the power deck; the sequencer's current is almost all in the clock edges at the clock gate, and at
 * ff_hot it read 0.628, 0.605 and 0.601 uA at 0.05, 0.025 and 0.0125 ns, so the step is 0.025 ns; the average runs
@@ -39,6 +39,6 @@ echo "ia id" > sleep_supply.txt
 echo "$&ia $&id" >> sleep_supply.txt
 set wr_singlescale
 set wr_vecnames
-wrdata sleep_clock.txt v(clk) v(ready) v(xdut.xseq.xwake_seq.gated_clk) v(xdut.xseq.xwake_seq.clknet_1_0__leaf_gated_clk) v(xdut.xseq.xwake_seq.clknet_1_1__leaf_gated_clk)
+wrdata sleep_clock.txt v(clk) v(ready) v(xdut.xseq.xchannel_logic.sequencer.gated_clk) v(xdut.xseq.xchannel_logic.clknet_1_0__leaf_sequencer.gated_clk) v(xdut.xseq.xchannel_logic.clknet_1_1__leaf_sequencer.gated_clk)
 .endc
 .end

@@ -12,8 +12,13 @@ vddd vddd 0 {vddd}
 vbench vbench 0 {vdd}
 
 * the comparator with its own drivers and bias lines, in the run state
-xctrl vdda vddd 0 vddd 0 0 0 0 0 0 0 0 vddd
-+ bias_en boost hold_pre hold_shp hold_cpl start compare t0 t1 t2 t3 t4 ctrl
+xctrl vdda vddd 0 vddd 0 0 0 0
++ bias_en boost hold_pre hold_shp hold_cpl start compare
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7 unit8 unit9 unit10 unit11 unit12 unit13 unit14 unit15
++ unit16 unit17 unit18 unit19 unit20 unit21 unit22 unit23 unit24 unit25 unit26 unit27 unit28 unit29 unit30
++ unit_b0 unit_b1 unit_b2 unit_b3 unit_b4 unit_b5 unit_b6 unit_b7 unit_b8 unit_b9 unit_b10 unit_b11 unit_b12 unit_b13 unit_b14 unit_b15
++ unit_b16 unit_b17 unit_b18 unit_b19 unit_b20 unit_b21 unit_b22 unit_b23 unit_b24 unit_b25 unit_b26 unit_b27 unit_b28 unit_b29 unit_b30 ctrl
 xbias vdda 0 ibias bias_en start hold_pre vbp vbl vcasn vsink vsinkb vfeed vfeedb vbf vbs vbt vbc vcm quiet bias
 xcomp vdda vddd 0 dp dn hit vbc compare comparator
 ibias vbench ibias 10u

@@ -15,35 +15,30 @@ A duty-cycled charge-sensitive readout channel in sky130A for an industrial radi
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make test`) on a clean clone of commit 36639be, which took 2209 s on 8 cores (236 core-minutes of CPU time) and ended SIGNOFF PASS for the channel and SIGNOFF PASS for the preamplifier. In every channel bench the preamplifier is simulated from its extracted layout (capacitance only) and the other seven cells from their schematics with estimated wire loads, so signoff labels each figure "schematic". The model rows come from the real-number model with parameters fitted to block simulations at the same corner. The datasheet (`doc/datasheet.rst`) gives the same run in more detail, with its curves.
+The figures below come from the benches of one `.ci/run` (`make test`) on a clean clone of commit a0941f7 beside the shared documents, with an empty HOME, unless the row says otherwise. That run was stopped after the spec stage had finished function, wake, gain, ENC, walk, supply rejection, threshold, power, the four trim corners and 18 of the 30 trim mismatch samples, because its sleep deck still probed the gated clock by the old top's net names and could not pass; the deck was mended in the next commit and run again at every corner. In every channel bench the preamplifier is simulated from its extracted layout (capacitance only) and the other seven cells from their schematics with estimated wire loads, so signoff labels each figure "schematic". The logic runs as its RTL through d_cosim, except in the sleep and power benches, which run its gate-level netlist as the kit's transistors.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| function errors (`function`, `function_typ`) | 0 | 0 | 0 | 0 | met |
-| function, vdda 1.9 V / vddd 1.7 V and 1.7 V / 1.9 V | 0 | 0 and 0 | 0 and 0 | 0 and 0 | met |
-| wake-up (and its 1.5 us stretch) | 3 us | 1.390 us | 1.398 us | 1.398 us | met |
-| gain at the comparator input, -40 and 85 C, 0 and 100 nA | 70 to 130 mV/fC | 85.0 to 119.5 | 86.9 to 119.6 | 77.8 to 111.4 | met |
-| ENC, 5 pF and 100 nA, -40 / 85 C (estimate from .noise) | 1200 e | 794 / 1024 e | 790 / 1004 e | 837 / 1077 e | met |
-| threshold sigma, 30 mismatch samples | 0.15 fC | 0.077 fC | | | met |
-| time walk, 1.5 to 10 fC, -40 and 85 C, 0 and 100 nA | 15 ns | 7.6 to 9.0 ns | 8.7 to 10.3 ns | 6.6 to 8.0 ns | met |
-| time walk, supplies apart (both splits) | 15 ns | 8.0 to 8.5 ns | 8.2 to 8.9 ns | 7.6 to 8.1 ns | met |
-| active power, gate-level sequencer | 0.75 mW | 0.725 mW | | | met |
-| power-down current at 85 C, gate-level sequencer | 2 uA | 0.348 uA | 0.256 uA | 0.616 uA | met |
-| supply rejection from vddd at 1 MHz, stretch | 50 dB | 85.6 dB | 75.5 dB | 91.3 dB | met |
-| trim span | 0.6 fC | 0.604 fC | 0.602 fC | 0.603 fC | met |
-| largest trim step | 0.04 fC | 0.0397 fC | 0.0393 fC | 0.0397 fC | met |
-| phase margin, preamplifier | 60 deg | 78.6 deg | 82.2 deg | 76.5 deg | met |
-| phase margin, S1 / S2 | 60 deg | 105.3 / 102.4 deg | 100.6 / 100.5 deg | 111.4 / 105.2 deg | met |
-| wake-up of the channel model (`wake_model`, model) | 3 us | 1.390 us | 1.390 us | 1.390 us | met |
-| model against transistors, wake-up (`model_agreement`) | 15% | 0.00% | 0.51% | 0.56% | met |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
-| sequencer flow: routing violations, setup and hold slack at slow and fast, 5% derate | 0, 0 ns, 0 ns | 0, 17.72 ns, 0.098 ns | | | met |
+| row | limit | tt | ss_cold | ff_hot | ff_cold | status |
+|---|---|---|---|---|---|---|
+| function errors (`function`, `function_typ`) | 0 | 0 | 0 | 0 | 0 | met |
+| wake-up (and its 1.5 us stretch) | 3 us | 1.392 us | 1.400 us | 1.438 us | 1.391 us | met |
+| least margin of a preamplifier line at the start of settle (printed, no row) | 150 mV | 264 mV | 224 mV | 251 mV | 182 mV (`vfeed`) | met |
+| gain at the comparator input, -40 and 85 C, 0 and 100 nA | 70 to 130 mV/fC | 82.8 to 115.4 | 84.8 to 115.8 | 75.1 to 106.8 | 88.9 to 124.0 | met |
+| ENC, 5 pF and 100 nA, -40 / 85 C (estimate from .noise) | 1200 e | 813 / 1041 e | 810 / 1021 e | 859 / 1095 e | 815 / 1036 e | met |
+| threshold sigma, 30 mismatch samples | 0.15 fC | 0.064 fC | | | | met |
+| time walk, 1.5 to 10 fC, -40 and 85 C, 0 and 100 nA | 15 ns | 7.0 to 8.6 ns | 8.4 to 9.8 ns | 6.5 to 7.8 ns | 8.1 to 9.9 ns | met |
+| active power, gate-level logic | 0.75 mW | 0.728 mW | | | | met |
+| supply rejection from vddd at 1 MHz, stretch | 50 dB | 85.2 dB | 75.4 dB | 90.5 dB | 83.5 dB | met |
+| trim span | 0.6 fC | 0.6019 fC | 0.6026 fC | 0.6023 fC | 0.6025 fC | met |
+| largest trim step | 0.04 fC | 0.03953 fC | 0.03938 fC | 0.03951 fC | 0.03944 fC | met |
+| largest trim step in each of 30 mismatch samples | 0.04 fC | 0.03936 to 0.03981 fC | | | | met |
 
-The preamplifier's own configuration gave zero DRC errors (KLayout and Magic), an LVS match and a phase margin of 78.6, 82.2 and 76.5 deg on the extracted cell. All four planted faults were caught.
+The largest step over mismatch comes from a run of the trim bench at tt with its 30 samples on the tree of commit b49bf5a (`doc/trim_mismatch.txt`); the 18 samples that the clean-clone run finished agree with it (0.03981 fC worst). Two of those 30 samples have a span of 0.5991 and 0.5998 fC, which no row holds in mismatch.
 
-The trim rows are met with little margin: about 0.4% on the span (0.602 fC at ss_cold) and 0.8% on the step (0.0397 fC at tt). The gain spreads 1.54 times over the corners, temperatures and leakages, against 1.43 before the trim redesign, because the feedback transistor Mf now works near moderate inversion and no longer offsets the discri's loss of gain when hot. Over 30 mismatch samples at tt (`make trim-mismatch`, `doc/trim_mismatch.txt`, outside CI) the span holds in every sample (0.601 fC worst), but the largest step reads 0.0428 fC mean and 0.0502 fC worst, so 29 of 30 samples miss 0.04 fC, from the mismatch of the DAC's unit devices at its carries.
+Rows not in the table above were run outside that clean clone, on the same design. The function rows with the supplies apart, the walk rows with the supplies apart, the phase margins, the model's wake-up and its agreement, the logic bench and the flow were not reached by the stopped run, and their figures are given in the closing record of the change, not here. The preamplifier's own configuration (DRC, LVS and its phase margin on the extracted cell) ended SIGNOFF PASS on the redrawn feedback row, with 87.9, 91.7 and 81.7 deg at tt, ss_cold and ff_hot.
 
-The crossings of process, supply, temperature and passives that the sign-off corners leave out are recorded in `doc/crossings.rst` (`make crossings`, outside CI). Every row with a limit was met there: the trim span is 0.602 to 0.604 fC and the largest step 0.0393 to 0.0396 fC, and the gain spans 71.9 to 128.4 mV/fC against 70 to 130. At ff, 1.7 V and 85 C the power bench saw the gate-level sequencer's `ready` rise at 0.526 us instead of 1.576 us, so that crossing's power figure is not valid; the cause is not found yet. The model's records (threshold scan, linearity, wake-up against sleep length and a trim search at start-up) are in `doc/model.rst` and predate the trim redesign.
+Mf, its copy in the bias and the boost fingers now sit in their own n-wells with their bodies on their sources, at W/L 1.5, which keeps `vfeed` 182 mV above ground at ff, 1.9 V and -40 C with passives high, where it was 27 mV. The trim DAC is thermometer coded: 31 units of W 1, L 20 um, four in series, with a unit sigma of 0.44 to 0.50% (`doc/trim_unit.txt`), decoded in the logic. Its wake-up is not yet right at the ends of the code: 3 us after `en` the threshold at codes 0 and 31 was 0.24 to 0.37 fC from its settled value at the four corners (`doc/trim_wake.txt`), against 0.2 fC. The wake row, at code 16, is met.
+
+The crossings in `doc/crossings.rst` date from the design before this change and were not run again.
 
 `signoff/pending` holds no open row.
 
@@ -57,6 +52,7 @@ The crossings of process, supply, temperature and passives that the sign-off cor
     make test           # builds everything, runs the unit tests and signoff run whole on every configuration, then prints signoff/pending
     make crossings      # each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
     make trim-mismatch  # largest trim step and span over 30 mismatch samples at tt, outside CI; writes doc/trim_mismatch.txt
+    make trim-firing    # every code's firing charge by bisection against the interpolated one, outside CI; writes doc/trim_firing.txt
     make trim-unit      # unit current mismatch of the trim DAC's units at tt, outside CI; writes doc/trim_unit.txt
     make trim-wake      # threshold 3 us after en at codes 0 and 31 at every corner, outside CI; writes doc/trim_wake.txt
     make plots          # the datasheet's curves, outside CI; writes doc/*.png from benches/datasheet.toml
@@ -111,4 +107,4 @@ Benches that measure a static figure (gain, ENC, threshold, walk, trim, loops, s
 
 ## CI
 
-`.ci/run` prints the wall time, the core count and the CPU time of every process that the test started on its last line. The run named under Results took 2209 s on 8 cores and 236 core-minutes of CPU time, above the specification's aim of 30 minutes. In that run the trim bench, whose firing searches take 12 to 15 minutes a corner, started about 10 minutes into the spec stage and ended it, and the planted faults ran for about 6 minutes after it.
+`.ci/run` prints the wall time, the core count and the CPU time of every process that the test started on its last line. No whole run of this design has finished yet. In the stopped clean-clone run the spec stage ran from about 5 to 50 minutes into the run with all eight cores busy and had not yet reached the loops, model, agreement, logic and flow benches or the planted faults, so a whole run takes well over the specification's aim of 30 minutes (the limit is 120). The trim bench dominates it: a run took about 3 minutes of one core alone and 6 to 9 minutes among the others, and it runs at four corners and in 30 mismatch samples. The gate-level power deck at 0.1 ns with gear integration took about 11 minutes of one core, and every time-out of the channel's configuration is doubled.
