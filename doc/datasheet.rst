@@ -126,7 +126,7 @@ Wake-up sequence
 Results
 -------
 
-Every figure in this section comes from one whole run of ``.ci/run`` on a clean clone of commit 36639be, which ended SIGNOFF PASS for the channel and for the preamplifier. In the channel's benches the preamplifier is simulated from its extracted layout (capacitance only) and the other seven cells from their schematics with estimated wire loads. The source column marks these figures as "extracted preamplifier". Model figures come from ``model/channel_model.sv`` with parameters fitted to block simulations at the same corner. ENC is an estimate from ``.noise``.
+The tables of this section and of the trim range below predate the thermometer trim DAC, the channel logic's decoder and Mf's own well, and were not made again for this design; the README gives the figures of the present design with their runs. Every figure in this section comes from one whole run of ``.ci/run`` on a clean clone of commit 36639be, which ended SIGNOFF PASS for the channel and for the preamplifier. In the channel's benches the preamplifier is simulated from its extracted layout (capacitance only) and the other seven cells from their schematics with estimated wire loads. The source column marks these figures as "extracted preamplifier". Model figures come from ``model/channel_model.sv`` with parameters fitted to block simulations at the same corner. ENC is an estimate from ``.noise``.
 
 .. list-table::
    :header-rows: 1
