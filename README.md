@@ -27,6 +27,8 @@ The figures below come from the benches of one `.ci/run` (`make test`) on a clea
 | threshold sigma, 30 mismatch samples | 0.15 fC | 0.064 fC | | | | met |
 | time walk, 1.5 to 10 fC, -40 and 85 C, 0 and 100 nA | 15 ns | 7.0 to 8.6 ns | 8.4 to 9.8 ns | 6.5 to 7.8 ns | 8.1 to 9.9 ns | met |
 | active power, gate-level logic | 0.75 mW | 0.728 mW | | | | met |
+| power-down current at 85 C, gate-level logic (sleep deck of commit 2f175a4, `signoff sim` at each corner) | 2 uA | 0.343 uA | 0.257 uA | 0.618 uA | 0.618 uA | met |
+| phase margin, preamplifier / S1 / S2 (`signoff sim` of the loops bench on commit 2f175a4) | 60 deg | 87.9 / 105.3 / 102.4 deg | 91.7 / 100.6 / 100.4 deg | 81.7 / 111.4 / 105.3 deg | 90.7 / 99.5 / 100.2 deg | met |
 | supply rejection from vddd at 1 MHz, stretch | 50 dB | 85.2 dB | 75.4 dB | 90.5 dB | 83.5 dB | met |
 | trim span | 0.6 fC | 0.6019 fC | 0.6026 fC | 0.6023 fC | 0.6025 fC | met |
 | largest trim step | 0.04 fC | 0.03953 fC | 0.03938 fC | 0.03951 fC | 0.03944 fC | met |
@@ -34,7 +36,7 @@ The figures below come from the benches of one `.ci/run` (`make test`) on a clea
 
 The largest step over mismatch comes from a run of the trim bench at tt with its 30 samples on the tree of commit b49bf5a (`doc/trim_mismatch.txt`); the 18 samples that the clean-clone run finished agree with it (0.03981 fC worst). Two of those 30 samples have a span of 0.5991 and 0.5998 fC, which no row holds in mismatch.
 
-Rows not in the table above were run outside that clean clone, on the same design. The function rows with the supplies apart, the walk rows with the supplies apart, the phase margins, the model's wake-up and its agreement, the logic bench and the flow were not reached by the stopped run, and their figures are given in the closing record of the change, not here. The preamplifier's own configuration (DRC, LVS and its phase margin on the extracted cell) ended SIGNOFF PASS on the redrawn feedback row, with 87.9, 91.7 and 81.7 deg at tt, ss_cold and ff_hot.
+Rows not in the table above were run outside that clean clone, on the same design. The walk rows with the supplies apart and the flow were not run again on the final tree. The function rows with the supplies apart gave 0 errors at tt on commit b49bf5a. The model's wake-up read 1.442 us at tt and 1.390 us at `ff_cold`, its agreement with the transistors 0.074% at `ff_cold`, and the logic bench 0 failures and 0 unknown outputs, each from `signoff sim` on commit 2f175a4. The preamplifier's own configuration (DRC, LVS and its phase margin on the extracted cell) ended SIGNOFF PASS on the redrawn feedback row, with 87.9, 91.7 and 81.7 deg at tt, ss_cold and ff_hot.
 
 Mf, its copy in the bias and the boost fingers now sit in their own n-wells with their bodies on their sources, at W/L 1.5, which keeps `vfeed` 182 mV above ground at ff, 1.9 V and -40 C with passives high, where it was 27 mV. The trim DAC is thermometer coded: 31 units of W 1, L 20 um, four in series, with a unit sigma of 0.44 to 0.50% (`doc/trim_unit.txt`), decoded in the logic. Its wake-up is not yet right at the ends of the code: 3 us after `en` the threshold at codes 0 and 31 was 0.24 to 0.37 fC from its settled value at the four corners (`doc/trim_wake.txt`), against 0.2 fC. The wake row, at code 16, is met.
 
