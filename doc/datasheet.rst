@@ -53,7 +53,7 @@ Pins
      - Threshold current, steered into one load resistor. 5.0 uA sets the threshold near 1 fC at typical.
    * - ``itrim``
      - current input
-     - Trim-range reference into eight unit stacks, so a unit carries ``itrim``/8 (55 nA at 0.44 uA). The DAC steers 31 units between the loads by the code, and a fixed 0.2 unit into ``dn``.
+     - Trim-range reference into eight unit stacks, so a unit carries ``itrim``/8 (55 nA at 0.44 uA). The DAC steers 31 units between the loads by the code, and a fixed 0.2 unit into ``dn``. It must be set at the temperature and supply at which the channel runs. Set at 27 C and 1.8 V and then held, it leaves the span under 0.6 fC at -40 C and the largest step over 0.04 fC at 85 C (see Trim range).
    * - ``trim[4:0]``
      - static input
      - Trim code on ``vddd``. The logic decodes it into 31 unit selects (unit k is on while the code exceeds k), so each step adds one unit. The zero of the trim lies between codes 15 and 16.
@@ -150,11 +150,17 @@ The tables of this section and of the trim range below predate the thermometer t
      - 0, 0
      - 0, 0
      - extracted preamplifier
-   * - Wake-up from ``en``
+   * - Wake-up from ``en`` at trim code 16
      - 3 us (1.5 us stretch)
      - 1.390 us
      - 1.398 us
      - 1.398 us
+     - extracted preamplifier
+   * - Threshold of a woken channel against an awake one 3 us after ``en``, worse of trim codes 0 and 31 (``make trim-wake`` on commit a1bb51e, present design, 0.24 fC at ff_cold). Missed, so wake-up at codes 0 and 31 takes over 3 us.
+     - 0.2 fC
+     - 0.31 fC
+     - 0.24 fC
+     - 0.37 fC
      - extracted preamplifier
    * - Gain at the comparator input, -40 and 85 C, 0 and 100 nA
      - 70 to 130 mV/fC
@@ -253,7 +259,7 @@ The tables of this section and of the trim range below predate the thermometer t
      -
      - OpenROAD flow
 
-The sequencer's gate-level netlist is simulated as the kit's standard-cell transistors, with no wire parasitics. Of the power-down current, ``vddd`` carries 0.340, 0.254 and 0.568 uA at tt, ss_cold and ff_hot, nearly all of it drawn by the sequencer with the clock running at its pin. The setup slack is the slow corner's (ss, -40 C, 1.60 V) and the hold slack the fast corner's (ff, 100 C, 1.95 V).
+The sequencer's gate-level netlist is simulated as the transistors of the kit's standard-cell schematic netlists, with no wire parasitics and without the cells' layout capacitance, so the power-down figures understate the sequencer's clocked share. Of the power-down current, ``vddd`` carries 0.340, 0.254 and 0.568 uA at tt, ss_cold and ff_hot, nearly all of it drawn by the sequencer with the clock running at its pin. The setup slack is the slow corner's (ss, -40 C, 1.60 V) and the hold slack the fast corner's (ff, 100 C, 1.95 V).
 
 Other figures of the same run, which gate nothing:
 
@@ -292,7 +298,7 @@ Other figures of the same run, which gate nothing:
 Trim range
 ----------
 
-``itrim`` is a trim-range reference, set at test as a range DAC would be. The trim bench sets it at each corner for a mean step of 0.039 fC, from firing searches at codes 0 and 31, and then finds the firing charge of every code and of the untrimmed channel by bisection to 0.00025 fC or finer. Each code's search starts from the previous code's firing charge and the local slope of the last two, so most codes take four transients.
+``itrim`` is a trim-range reference, and it must be set at the temperature and supply at which the channel runs. Each step is a unit current across a load resistor, while the gain falls by a quarter to a third from -40 to 85 C, so an ``itrim`` set at 27 C and 1.8 V and then held leaves the span under 0.6 fC at -40 C and the largest step over 0.04 fC at 85 C. The trim bench sets it at each corner's own temperature and supply for a mean step of 0.039 fC, from firing searches at codes 0 and 31. In the stopped clean-clone run of commit a0941f7 (present design, preamplifier extracted) it set 0.434, 0.478, 0.383 and 0.497 uA at tt, ss_cold, ff_hot and ff_cold. The bench then finds the firing charge of codes 0, 10, 21 and 31 and of the untrimmed channel by bisection to 0.00005 fC, and that of every other code from its DC offset of ``dp - dn`` through the cubic through those four.
 
 .. list-table::
    :header-rows: 1
@@ -328,7 +334,7 @@ Trim range
 
 The steps scatter by about 1% between neighbours with no trend across the span, from the DAC's bit weights and the searches' resolution. Over 30 mismatch samples at tt (``make trim-mismatch``, ``doc/trim_mismatch.txt``, outside CI, schematic with the preamplifier extracted) the span holds in every sample, 0.6033 fC mean, 0.6010 fC worst and 0.0010 fC sigma, but the largest step is 0.0428 fC mean, 0.0502 fC worst and 0.0025 fC sigma, so 29 of the 30 samples miss the 0.04 fC step. The largest steps fall at the major carries (codes 15 to 16, 7 to 8 and 23 to 24) and at the low bits, from the mismatch of the DAC's unit devices (L = 8 um, W = 2 um). The step rows are judged at the corners, and a part trimmed on silicon needs larger or segmented units.
 
-The other benches hold ``itrim`` at 3.3 uA and ``ith`` at 5.0 uA, which puts the threshold near 1 fC at tt.
+The other benches hold ``itrim`` at 0.44 uA and ``ith`` at 5.0 uA.
 
 Charge at release 3
 -------------------

@@ -20,29 +20,28 @@ The figures below come from the benches of one `.ci/run` (`make test`) on a clea
 | row | limit | tt | ss_cold | ff_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | function errors (`function`, `function_typ`) | 0 | 0 | 0 | 0 | 0 | met |
-| wake-up (and its 1.5 us stretch) | 3 us | 1.392 us | 1.400 us | 1.438 us | 1.391 us | met |
+| wake-up at trim code 16 (and its 1.5 us stretch) | 3 us | 1.392 us | 1.400 us | 1.438 us | 1.391 us | met at code 16, missed at codes 0 and 31 (next row) |
+| threshold of a woken channel against an awake one 3 us after `en`, worse of trim codes 0 and 31 (`make trim-wake` on commit a1bb51e, `doc/trim_wake.txt`) | 0.2 fC | 0.31 fC | 0.24 fC | 0.37 fC | 0.24 fC | missed, so wake-up at codes 0 and 31 takes over 3 us (`signoff/pending`) |
 | least margin of a preamplifier line at the start of settle (printed, no row) | 150 mV | 264 mV | 224 mV | 251 mV | 182 mV (`vfeed`) | met |
 | gain at the comparator input, -40 and 85 C, 0 and 100 nA | 70 to 130 mV/fC | 82.8 to 115.4 | 84.8 to 115.8 | 75.1 to 106.8 | 88.9 to 124.0 | met |
 | ENC, 5 pF and 100 nA, -40 / 85 C (estimate from .noise) | 1200 e | 813 / 1041 e | 810 / 1021 e | 859 / 1095 e | 815 / 1036 e | met |
 | threshold sigma, 30 mismatch samples | 0.15 fC | 0.064 fC | | | | met |
 | time walk, 1.5 to 10 fC, -40 and 85 C, 0 and 100 nA | 15 ns | 7.0 to 8.6 ns | 8.4 to 9.8 ns | 6.5 to 7.8 ns | 8.1 to 9.9 ns | met |
 | active power, gate-level logic | 0.75 mW | 0.728 mW | | | | met |
-| power-down current at 85 C, gate-level logic (sleep deck of commit 2f175a4, `signoff sim` at each corner) | 2 uA | 0.343 uA | 0.257 uA | 0.618 uA | 0.618 uA | met |
+| power-down current at 85 C, gate-level logic (sleep deck of commit 2f175a4, `signoff sim` at each corner), its cells simulated from the kit's schematic netlists without their layout capacitance, so the sequencer's share is understated | 2 uA | 0.343 uA | 0.257 uA | 0.618 uA | 0.618 uA | met |
 | phase margin, preamplifier / S1 / S2 (`signoff sim` of the loops bench on commit 2f175a4) | 60 deg | 87.9 / 105.3 / 102.4 deg | 91.7 / 100.6 / 100.4 deg | 81.7 / 111.4 / 105.3 deg | 90.7 / 99.5 / 100.2 deg | met |
 | supply rejection from vddd at 1 MHz, stretch | 50 dB | 85.2 dB | 75.4 dB | 90.5 dB | 83.5 dB | met |
-| trim span | 0.6 fC | 0.6019 fC | 0.6026 fC | 0.6023 fC | 0.6025 fC | met |
-| largest trim step | 0.04 fC | 0.03953 fC | 0.03938 fC | 0.03951 fC | 0.03944 fC | met |
+| trim span, `itrim` set at each corner's own temperature and supply | 0.6 fC | 0.6019 fC | 0.6026 fC | 0.6023 fC | 0.6025 fC | met |
+| largest trim step, `itrim` set at each corner's own temperature and supply | 0.04 fC | 0.03953 fC | 0.03938 fC | 0.03951 fC | 0.03944 fC | met |
 | largest trim step in each of 30 mismatch samples | 0.04 fC | 0.03936 to 0.03981 fC | | | | met |
 
 The largest step over mismatch comes from a run of the trim bench at tt with its 30 samples on the tree of commit b49bf5a (`doc/trim_mismatch.txt`); the 18 samples that the clean-clone run finished agree with it (0.03981 fC worst). Two of those 30 samples have a span of 0.5991 and 0.5998 fC, which no row holds in mismatch.
 
 Rows not in the table above were run outside that clean clone, on the same design. The walk rows with the supplies apart and the flow were not run again on the final tree. The function rows with the supplies apart gave 0 errors at tt on commit b49bf5a. The model's wake-up read 1.442 us at tt and 1.390 us at `ff_cold`, its agreement with the transistors 0.074% at `ff_cold`, and the logic bench 0 failures and 0 unknown outputs, each from `signoff sim` on commit 2f175a4. The preamplifier's own configuration (DRC, LVS and its phase margin on the extracted cell) ended SIGNOFF PASS on the redrawn feedback row, with 87.9, 91.7 and 81.7 deg at tt, ss_cold and ff_hot.
 
-Mf, its copy in the bias and the boost fingers now sit in their own n-wells with their bodies on their sources, at W/L 1.5, which keeps `vfeed` 182 mV above ground at ff, 1.9 V and -40 C with passives high, where it was 27 mV. The trim DAC is thermometer coded: 31 units of W 1, L 20 um, four in series, with a unit sigma of 0.44 to 0.50% (`doc/trim_unit.txt`), decoded in the logic. Its wake-up is not yet right at the ends of the code: 3 us after `en` the threshold at codes 0 and 31 was 0.24 to 0.37 fC from its settled value at the four corners (`doc/trim_wake.txt`), against 0.2 fC. The wake row, at code 16, is met.
+Mf, its copy in the bias and the boost fingers now sit in their own n-wells with their bodies on their sources, at W/L 1.5, which keeps `vfeed` 182 mV above ground at ff, 1.9 V and -40 C with passives high, where it was 27 mV. The trim DAC is thermometer coded: 31 units of W 1, L 20 um, four in series, with a unit sigma of 0.44 to 0.50% (`doc/trim_unit.txt`), decoded in the logic. At codes 0 and 31 the DAC's unit gate line is still 19 to 38 mV low 3 us after `en`, which is why the threshold misses 0.2 fC there.
 
 The crossings in `doc/crossings.rst` date from the design before this change and were not run again.
-
-`signoff/pending` holds no open row.
 
 ## Use
 
